@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were drawn, each time by
+reviewers who had only the specification and the plan. The first review
+worked through ordinary operation, limits and mode changes, and the budgets.
+The second worked through the DC levels, the loop's crossover over the
+specification's ranges, and the corners that the plan left out. Every case
+below held for the plan as it then stood. The table gives our fix and the run
+that now covers it; rows of the sign-off configurations are named as they
+appear there (``carlimo`` for the locked corners, ``crossings`` for the three
+extra corners).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A proportional DC loop leaves the pair's steering voltage (54 to
+       160 mV at tt, dark) at the output, and in traffic moves the duty
+       cycle at 20 uApp to about 30 %.
+     - high
+     - The loop integrates: a weak-inversion pair with mirror copies charges
+       C_I (25 pF) at the sink's gate, and the RC stays as a ripple filter.
+     - ``output_offset`` (30 samples at tt); ``dc_loop_stability``;
+       ``make settling``, a transistor run at 20 uApp from a wrong C_I
+       (outside CI)
+   * - 2
+     - The lower cutoff, read at the lowest loop gain, reaches 1.4 MHz at tt
+       and up to 2.8 MHz at fast at 0.3 to 0.6 mA average.
+     - high
+     - The cutoff bench reports the largest of four averages (0, 12 uA,
+       0.3 mA, 0.61 mA), and the loop is sized at its highest gain.
+     - ``lower_cutoff`` at every corner; ``crossing_cutoff``
+   * - 3
+     - A sink with no current limit can take all of M1's current at
+       power-up at slow_cold and latch the loop.
+     - high
+     - The sink sits on an 80-unit device that caps it near 0.8 mA, below
+       M1's 1.21 mA at slow_cold.
+     - ``dc_loop_recovery``: dark start from C_I at the rail, slow_cold
+   * - 4
+     - With a 1 kohm RF, M1 keeps 10 % of its current in low bits at 1 mApp
+       at slow_cold.
+     - medium
+     - RF near 0.55 kohm and a 0.5 mA PMOS helper beside RD.
+     - ``tia_overload_share`` at every corner and ``crossing_tia_overload``;
+       ``jitter_max_input``
+   * - 5
+     - The driver's offset, outside the loop, was not budgeted: one of 30
+       samples above 15 mV is likely.
+     - medium
+     - Predriver pair of 21 um2 each and wide loads and terminations, for
+       about 2 mV sigma from the driver.
+     - ``output_offset``
+   * - 6
+     - The limiter's gain tracks res_high_po, so ss with low R loses about
+       10 dB against the slow corner.
+     - medium
+     - The limiter is designed for 49 dB at the slow corner.
+     - ``limiter_gain``; ``crossing_limiter_gain``
+   * - 7
+     - Sequencer flip-flops power up with the injector on in mission mode
+       (TCK idle, TMODE low), which pulls 200 uA from IN.
+     - medium
+     - Every sequencer output is ANDed with the raw TMODE pin.
+     - ``sequencer_idle_outputs`` (Icarus, random flip-flop states);
+       ``sequencer_reset``
+   * - 8
+     - The noise budget left out the dummy TIA, which adds as much as the
+       main one.
+     - low
+     - The budget counts both TIAs; the limit is far off either way.
+     - ``input_noise`` (both TIAs in the bench); ``poly_resistor_noise``
+
+The first review also read the offset row as judged at all four corners. The
+sign-off tool runs a row with samples at the typical corner only, so the
+offset bench runs its 30 samples at tt and no fix was made.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The integrator's output, taken at the pair's drain, cannot fall below
+       the pair's sources (about 0.75 V), while the sink needs 0.5 to 0.6 V
+       in the dark.
+     - high
+     - The pair drives PMOS copies and a cascoded NMOS mirror into a
+       separate output node that swings from about 0.3 V. ctl sits at 0.61
+       to 0.72 V in the dark over the corners.
+     - ``mission_headroom``; ctl and the mirror's headroom in the
+       operating-point tables
+   * - 2
+     - Fast transistors with high R and C raise the loop's forward gain, so
+       the crossover nears the cutoff limit with about 40 degrees.
+     - high
+     - Confirmed on the first integrator (0.84 MHz, 37 degrees). The copy
+       ratio went to 1:300, the ripple pole to 4.3 MHz and the sink got
+       230 ohm of degeneration: 0.59 MHz and 57 degrees there now.
+     - ``crossing_cutoff``, ``crossing_dc_loop_stability``
+   * - 3
+     - Four cells each lose about 2.5 dB from the slow corner to ss with low
+       R, so a limiter designed for 38 dB at slow keeps 28 dB.
+     - medium
+     - Confirmed: the first-cut limiter lost 13.6 dB between the two. The
+       limiter is designed for 49 dB at slow.
+     - ``crossing_limiter_gain``, ``crossing_limiter_bandwidth``,
+       ``crossing_eye_min_input``
+   * - 4
+     - ff, 85 C, 1.71 V was never run, though IN and the TIA output sit
+       lowest there.
+     - medium
+     - The corner is run. IN sits at 0.78 V there, not 0.5 V, because the
+       kit's thresholds are higher than the plan assumed, and the eye at
+       1 mApp is open.
+     - ``crossing_eye_max_input``, ``crossing_jitter_max_input``,
+       ``crossing_tia_overload``; a column of the operating-point tables

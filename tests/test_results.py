@@ -1,0 +1,61 @@
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import results
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "results")
+
+
+class ResultsTest(unittest.TestCase):
+    def setUp(self):
+        self.values = results.load_values(os.path.join(CASES, "values.csv"))
+
+    def test_worst_sample_against_a_max(self):
+        row = {"name": "offset", "max": 15}
+        self.assertEqual(results.worst(self.values["offset"]["tt"], row)[0], 9.8)
+
+    def test_worst_corner_against_a_min(self):
+        row = {"name": "eye", "min": 200}
+        samples = self.values["eye"]["tt"] + self.values["eye"]["slow"]
+        self.assertEqual(results.worst(samples, row)[0], 210.0)
+        self.assertEqual(results.worst(list(reversed(samples)), row)[0], 210.0)
+
+    def test_unmet_value_is_marked(self):
+        rows = [{"name": "eye", "min": 220, "unit": "mV"}]
+        text = results.section("Corners", rows, ["tt", "slow"], self.values)
+        self.assertIn("250", text)
+        self.assertIn("210 (unmet)", text)
+
+    def test_row_with_no_value_shows_a_dash(self):
+        rows = [{"name": "model", "max": 1.0}]
+        text = results.section("Corners", rows, ["tt"], self.values)
+        self.assertIn(" -", text)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(results.ResultsError):
+            results.load_values(os.path.join(CASES, "absent.csv"))
+
+    def test_garbled_file_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False) as handle:
+            handle.write("row;where\nx;y\n")
+        try:
+            with self.assertRaises(results.ResultsError):
+                results.load_values(handle.name)
+        finally:
+            os.unlink(handle.name)
+
+    def test_value_that_is_no_number_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False) as handle:
+            handle.write("row,where,value,unit,netlist\neye,tt,open,mV,schematic\n")
+        try:
+            with self.assertRaises(results.ResultsError):
+                results.load_values(handle.name)
+        finally:
+            os.unlink(handle.name)
+
+
+if __name__ == "__main__":
+    unittest.main()
