@@ -3,7 +3,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stimuli/prbs_min.sp build/stimuli/prbs_max.sp

@@ -51,6 +51,8 @@ let margin = 180 + phase_cross
 let f_mhz = f_cross/1e6
 set pm0 = $&margin
 set fc0 = $&f_mhz
+meas ac hf_gain max loop_mag from=30e6 to=1e9
+set hf0 = $&hf_gain
 
 * AVERAGE 12uA
 alter iph dc=12u
@@ -75,6 +77,8 @@ let margin = 180 + phase_cross
 let f_mhz = f_cross/1e6
 set pm1 = $&margin
 set fc1 = $&f_mhz
+meas ac hf_gain max loop_mag from=30e6 to=1e9
+set hf1 = $&hf_gain
 
 * AVERAGE 0.3mA
 alter iph dc=0.3m
@@ -99,6 +103,8 @@ let margin = 180 + phase_cross
 let f_mhz = f_cross/1e6
 set pm2 = $&margin
 set fc2 = $&f_mhz
+meas ac hf_gain max loop_mag from=30e6 to=1e9
+set hf2 = $&hf_gain
 
 * AVERAGE 0.61mA
 alter iph dc=0.61m
@@ -123,6 +129,8 @@ let margin = 180 + phase_cross
 let f_mhz = f_cross/1e6
 set pm3 = $&margin
 set fc3 = $&f_mhz
+meas ac hf_gain max loop_mag from=30e6 to=1e9
+set hf3 = $&hf_gain
 
 let margins = vector(4)
 let margins[0] = $pm0
@@ -134,13 +142,22 @@ let crossovers[0] = $fc0
 let crossovers[1] = $fc1
 let crossovers[2] = $fc2
 let crossovers[3] = $fc3
+let hf_gains = vector(4)
+let hf_gains[0] = $hf0
+let hf_gains[1] = $hf1
+let hf_gains[2] = $hf2
+let hf_gains[3] = $hf3
 let pm = vecmin(margins)
 let f_cross_max = vecmax(crossovers)
+let hf_gain_max = vecmax(hf_gains)
 echo "pm_dark_deg = $pm0"
 echo "pm_12ua_deg = $pm1"
 echo "pm_300ua_deg = $pm2"
 echo "pm_610ua_deg = $pm3"
 echo "crossover_max_mhz = $&f_cross_max"
+* A path around the loop that skips the integrator shows as loop gain in the
+* signal band, where it bends the transimpedance instead of the cutoff.
+echo "loop_gain_above_30mhz = $&hf_gain_max"
 echo "phase_margin_deg = $&pm"
 .endc
 .end

@@ -85,3 +85,20 @@ and C, at 0.3 mA average.
   4.3 MHz, and 230 ohm of degeneration in the sink, which flattens its
   transconductance at high current. The crossover there is now 0.59 MHz with
   57 degrees, and the case is kept as a row of the crossings configuration.
+
+Positive feedback through the sink's bias at full input
+-------------------------------------------------------
+
+The first CI run failed ``crossing_cutoff`` with 11.5 MHz at ff, -40 C, 1.89 V
+with high R and C, at 0.61 mA average. The TIA's transimpedance rose from
+520 ohm to 1000 ohm between 10 and 100 MHz, and the DC loop's gain stayed near
+0.5 across that band instead of falling.
+
+- Cause: at 0.65 mA the sink runs near its 0.78 mA limit, so the limit device
+  on vbn sets most of its current. The buffer's common-mode swing reaches the
+  limiter's tails, their gate capacitance moves vbn, and vbn moved the sink at
+  IN, a path around the loop that skips the integrator.
+- Fix: the limit device and the pedestal take vbn and vbp through 100 kohm
+  and 1 pF each, a 1.6 MHz pole. The loop's gain above 30 MHz fell below 0.01,
+  the cutoff there is 0.40 MHz, and ``dc_loop_band_gain`` now guards the band
+  at every corner.

@@ -138,84 +138,110 @@ C {lab_pin.sym} 1160 690 0 0 {name=l79 sig_type=std_logic lab=degen}
 C {lab_pin.sym} 1160 750 0 0 {name=l80 sig_type=std_logic lab=limit}
 C {lab_pin.sym} 1140 720 0 0 {name=l81 sig_type=std_logic lab=vss}
 T {230 ohm flattens the sink gm at high current} 1100 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 720 0 0 {name=MLIM L=0.5 W=2 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 690 0 0 {name=l82 sig_type=std_logic lab=limit}
-C {lab_pin.sym} 1460 720 0 0 {name=l83 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1500 750 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1500 720 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {caps the sink at 0.8 mA, below M1's current} 1420 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPED L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 750 0 0 {name=l86 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1780 720 0 0 {name=l87 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1820 690 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 720 0 0 {name=l89 sig_type=std_logic lab=vdd}
-T {40 uA pedestal, four p-units} 1740 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=MSR L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 930 0 0 {name=l90 sig_type=std_logic lab=sink_dummy}
-C {lab_pin.sym} 180 960 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 990 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 960 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {off copy of MS for the dummy} 140 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=MPEDR L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 990 0 0 {name=l94 sig_type=std_logic lab=sink_dummy}
-C {lab_pin.sym} 500 960 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 930 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 960 0 0 {name=l97 sig_type=std_logic lab=vdd}
-T {off copy of MPED for the dummy} 460 1010 0 0 0.2 0.2 {}
-C {capa.sym} 840 960 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 840 930 0 0 {name=l98 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 840 990 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {wire load} 780 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1160 960 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 1160 930 0 0 {name=l100 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1160 990 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {wire load} 1100 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1480 960 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 1480 930 0 0 {name=l102 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1480 990 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {wire load} 1420 1010 0 0 0.2 0.2 {}
-C {capa.sym} 1800 960 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 1800 930 0 0 {name=l104 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1800 990 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {wire load} 1740 1010 0 0 0.2 0.2 {}
-C {capa.sym} 200 1200 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 200 1170 0 0 {name=l106 sig_type=std_logic lab=db}
-C {lab_pin.sym} 200 1230 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1480 720 0 0 {name=RLF W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 690 0 0 {name=l82 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1480 750 0 0 {name=l83 sig_type=std_logic lab=vbn_quiet}
+C {lab_pin.sym} 1460 720 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {100 kohm with CLF keeps tail kicks on vbn off the sink} 1420 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 720 0 0 {name=CLF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 690 0 0 {name=l85 sig_type=std_logic lab=vbn_quiet}
+C {lab_pin.sym} 1800 750 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {1 pF, a 1.6 MHz pole} 1740 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=MLIM L=0.5 W=2 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 930 0 0 {name=l87 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 180 960 0 0 {name=l88 sig_type=std_logic lab=vbn_quiet}
+C {lab_pin.sym} 220 990 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 960 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {caps the sink near 0.78 mA, below M1's current} 140 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 960 0 0 {name=RPF W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 930 0 0 {name=l91 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 520 990 0 0 {name=l92 sig_type=std_logic lab=vbp_quiet}
+C {lab_pin.sym} 500 960 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {100 kohm with CPF keeps vbp ripple off the pedestal} 460 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 960 0 0 {name=CPF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 930 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 840 990 0 0 {name=l95 sig_type=std_logic lab=vbp_quiet}
+T {1 pF, a 1.6 MHz pole} 780 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 960 0 0 {name=MPED L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 990 0 0 {name=l96 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1140 960 0 0 {name=l97 sig_type=std_logic lab=vbp_quiet}
+C {lab_pin.sym} 1180 930 0 0 {name=l98 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 960 0 0 {name=l99 sig_type=std_logic lab=vdd}
+T {40 uA pedestal, four p-units} 1100 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 960 0 0 {name=MSR L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1500 930 0 0 {name=l100 sig_type=std_logic lab=sink_dummy}
+C {lab_pin.sym} 1460 960 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 990 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 960 0 0 {name=l103 sig_type=std_logic lab=vss}
+T {off copy of MS for the dummy} 1420 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 960 0 0 {name=MPEDR L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 990 0 0 {name=l104 sig_type=std_logic lab=sink_dummy}
+C {lab_pin.sym} 1780 960 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 930 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 960 0 0 {name=l107 sig_type=std_logic lab=vdd}
+T {off copy of MPED for the dummy} 1740 1010 0 0 0.2 0.2 {}
+C {capa.sym} 200 1200 0 0 {name=CW1 m=1 value=2f}
+C {lab_pin.sym} 200 1170 0 0 {name=l108 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 200 1230 0 0 {name=l109 sig_type=std_logic lab=vss}
 T {wire load} 140 1250 0 0 0.2 0.2 {}
-C {capa.sym} 520 1200 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 520 1170 0 0 {name=l108 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 520 1230 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {capa.sym} 520 1200 0 0 {name=CW2 m=1 value=2f}
+C {lab_pin.sym} 520 1170 0 0 {name=l110 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 520 1230 0 0 {name=l111 sig_type=std_logic lab=vss}
 T {wire load} 460 1250 0 0 0.2 0.2 {}
-C {capa.sym} 840 1200 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 840 1170 0 0 {name=l110 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 840 1230 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {capa.sym} 840 1200 0 0 {name=CW3 m=1 value=2f}
+C {lab_pin.sym} 840 1170 0 0 {name=l112 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 840 1230 0 0 {name=l113 sig_type=std_logic lab=vss}
 T {wire load} 780 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1160 1200 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 1160 1170 0 0 {name=l112 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1160 1230 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {capa.sym} 1160 1200 0 0 {name=CW4 m=1 value=2f}
+C {lab_pin.sym} 1160 1170 0 0 {name=l114 sig_type=std_logic lab=da}
+C {lab_pin.sym} 1160 1230 0 0 {name=l115 sig_type=std_logic lab=vss}
 T {wire load} 1100 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1480 1200 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 1480 1170 0 0 {name=l114 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1480 1230 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {capa.sym} 1480 1200 0 0 {name=CW5 m=1 value=2f}
+C {lab_pin.sym} 1480 1170 0 0 {name=l116 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1480 1230 0 0 {name=l117 sig_type=std_logic lab=vss}
 T {wire load} 1420 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1200 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 1800 1170 0 0 {name=l116 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 1800 1230 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {capa.sym} 1800 1200 0 0 {name=CW6 m=1 value=2f}
+C {lab_pin.sym} 1800 1170 0 0 {name=l118 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1800 1230 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {wire load} 1740 1250 0 0 0.2 0.2 {}
-C {capa.sym} 200 1440 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 200 1410 0 0 {name=l118 sig_type=std_logic lab=limit}
-C {lab_pin.sym} 200 1470 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {capa.sym} 200 1440 0 0 {name=CW7 m=1 value=2f}
+C {lab_pin.sym} 200 1410 0 0 {name=l120 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 200 1470 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {wire load} 140 1490 0 0 0.2 0.2 {}
-C {capa.sym} 520 1440 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 520 1410 0 0 {name=l120 sig_type=std_logic lab=degen}
-C {lab_pin.sym} 520 1470 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {capa.sym} 520 1440 0 0 {name=CW8 m=1 value=2f}
+C {lab_pin.sym} 520 1410 0 0 {name=l122 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 520 1470 0 0 {name=l123 sig_type=std_logic lab=vss}
 T {wire load} 460 1490 0 0 0.2 0.2 {}
-C {capa.sym} 840 1440 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 840 1410 0 0 {name=l122 sig_type=std_logic lab=nod}
-C {lab_pin.sym} 840 1470 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {capa.sym} 840 1440 0 0 {name=CW9 m=1 value=2f}
+C {lab_pin.sym} 840 1410 0 0 {name=l124 sig_type=std_logic lab=out}
+C {lab_pin.sym} 840 1470 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {wire load} 780 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1160 1440 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 1160 1410 0 0 {name=l124 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1160 1470 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {capa.sym} 1160 1440 0 0 {name=CW10 m=1 value=2f}
+C {lab_pin.sym} 1160 1410 0 0 {name=l126 sig_type=std_logic lab=ctl}
+C {lab_pin.sym} 1160 1470 0 0 {name=l127 sig_type=std_logic lab=vss}
 T {wire load} 1100 1490 0 0 0.2 0.2 {}
+C {capa.sym} 1480 1440 0 0 {name=CW11 m=1 value=2f}
+C {lab_pin.sym} 1480 1410 0 0 {name=l128 sig_type=std_logic lab=limit}
+C {lab_pin.sym} 1480 1470 0 0 {name=l129 sig_type=std_logic lab=vss}
+T {wire load} 1420 1490 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1440 0 0 {name=CW13 m=1 value=2f}
+C {lab_pin.sym} 1800 1410 0 0 {name=l130 sig_type=std_logic lab=degen}
+C {lab_pin.sym} 1800 1470 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {wire load} 1740 1490 0 0 0.2 0.2 {}
+C {capa.sym} 200 1680 0 0 {name=CW14 m=1 value=2f}
+C {lab_pin.sym} 200 1650 0 0 {name=l132 sig_type=std_logic lab=nod}
+C {lab_pin.sym} 200 1710 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {wire load} 140 1730 0 0 0.2 0.2 {}
+C {capa.sym} 520 1680 0 0 {name=CW15 m=1 value=2f}
+C {lab_pin.sym} 520 1650 0 0 {name=l134 sig_type=std_logic lab=vbn_quiet}
+C {lab_pin.sym} 520 1710 0 0 {name=l135 sig_type=std_logic lab=vss}
+T {wire load} 460 1730 0 0 0.2 0.2 {}
+C {capa.sym} 840 1680 0 0 {name=CW16 m=1 value=2f}
+C {lab_pin.sym} 840 1650 0 0 {name=l136 sig_type=std_logic lab=vbp_quiet}
+C {lab_pin.sym} 840 1710 0 0 {name=l137 sig_type=std_logic lab=vss}
+T {wire load} 780 1730 0 0 0.2 0.2 {}
+C {capa.sym} 1160 1680 0 0 {name=CW12 m=1 value=2f}
+C {lab_pin.sym} 1160 1650 0 0 {name=l138 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1160 1710 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {wire load} 1100 1730 0 0 0.2 0.2 {}
 T {The integrator output sits on C_I and the sink gate. Its mirrors let that node swing from about 0.3 V to VDD - 0.3 V.} -300 330 0 0 0.25 0.25 {}
