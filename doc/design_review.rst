@@ -132,3 +132,27 @@ Second review
        1 mApp is open.
      - ``crossing_eye_max_input``, ``crossing_jitter_max_input``,
        ``crossing_tia_overload``; a column of the operating-point tables
+
+Settling run
+------------
+
+The first finding's settling case ran once on transistors (``make settling``,
+tt, schematic netlists of commit 813a86e, about 30 minutes of one core). The
+stimulus held the photocurrent 3 uA above the pattern's average until the
+lead-in, so the sink started 3 uA high, and then sent 60 periods of PRBS7 at
+20 uApp (6.1 us).
+
+- The duty cycle at the output read 48.72 % in the first period and 48.74 %
+  in the last, against 50.39 % for the pattern: the error fell from -1.675 to
+  -1.656 points.
+- ctl fell at 0.017 mV/us throughout, in the direction that lowers the sink.
+- With the sink's transconductance near 1 mS in the dark, the 3 uA error needs
+  about 3 mV on ctl, so the duty cycle returns to 50 % with a time constant of
+  about 0.2 ms. In traffic the limited output changes the loop's input only
+  through edge timing, so the loop is far slower than its small-signal
+  crossover (35 to 67 kHz at tt) suggests.
+
+The run shows the loop correcting in the right direction at the expected rate,
+not the full return to 50 %, which would take several milliseconds of
+transistor simulation. The real-number model is meant to carry that record and
+is not built yet.

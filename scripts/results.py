@@ -115,7 +115,9 @@ def section(title, rows, corners, values):
         measured = values.get(row["name"], {})
         for corner in corners:
             if corner not in measured:
-                cells.append("" if corner not in row.get("corners", corners) else "-")
+                # A dash marks a row that no bench measured; a row measured
+                # at fewer corners (samples run at tt alone) leaves the rest empty.
+                cells.append("-" if not measured and corner in row.get("corners", corners) else "")
                 continue
             value, netlist = worst(measured[corner], row)
             mark = "" if met(value, row) else " (unmet)"
