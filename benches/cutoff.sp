@@ -23,50 +23,20 @@ cloadn outn 0 0.1p
 
 .control
 set num_threads=1
-
-* AVERAGE 0A
-alter iph dc=0
-op
-ac dec 40 100 1e9
-let gain = abs(v(outp)-v(outn))
-meas ac mid max gain from=10e6 to=100e6
-let edge = mid/sqrt(2)
-meas ac f_low when gain=$&edge rise=1
-let f_mhz = f_low/1e6
-set cut0 = $&f_mhz
-
-* AVERAGE 12uA
-alter iph dc=12u
-op
-ac dec 40 100 1e9
-let gain = abs(v(outp)-v(outn))
-meas ac mid max gain from=10e6 to=100e6
-let edge = mid/sqrt(2)
-meas ac f_low when gain=$&edge rise=1
-let f_mhz = f_low/1e6
-set cut1 = $&f_mhz
-
-* AVERAGE 0.3mA
-alter iph dc=0.3m
-op
-ac dec 40 100 1e9
-let gain = abs(v(outp)-v(outn))
-meas ac mid max gain from=10e6 to=100e6
-let edge = mid/sqrt(2)
-meas ac f_low when gain=$&edge rise=1
-let f_mhz = f_low/1e6
-set cut2 = $&f_mhz
-
-* AVERAGE 0.61mA
-alter iph dc=0.61m
-op
-ac dec 40 100 1e9
-let gain = abs(v(outp)-v(outn))
-meas ac mid max gain from=10e6 to=100e6
-let edge = mid/sqrt(2)
-meas ac f_low when gain=$&edge rise=1
-let f_mhz = f_low/1e6
-set cut3 = $&f_mhz
+set index = 0
+foreach average 0 12u 0.3m 0.61m
+  alter iph dc=$average
+  op
+  ac dec 40 100 1e9
+  let gain = abs(v(outp)-v(outn))
+  meas ac mid max gain from=10e6 to=100e6
+  let edge = mid/sqrt(2)
+  meas ac f_low when gain=$&edge rise=1
+  let f_mhz = f_low/1e6
+  set cut$index = $&f_mhz
+  let next = $index + 1
+  set index = $&next
+end
 
 let cutoffs = vector(4)
 let cutoffs[0] = $cut0

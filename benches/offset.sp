@@ -23,39 +23,35 @@ cloadn outn 0 0.1p
 
 .control
 set num_threads=1
-save outp outn xdut.xdc.ctl
+save outp outn
 
 * Each case runs a transient from its operating point and reads the offset
 * at its end, so an operating point that did not converge shows as drift.
-* DARK
-tran 1n 300n
-let dout = v(outp)-v(outn)
-meas tran dark_start find dout at=20n
-meas tran dark_end avg dout from=250n to=300n
-let dark_mv = 1e3*dark_end
-let dark_drift_mv = 1e3*abs(dark_end - dark_start)
-set dark_value = $&dark_mv
-set dark_drift_value = $&dark_drift_mv
-
-* 0.61 MA AVERAGE
-alter iph dc=0.61m
-tran 1n 300n
-let dout = v(outp)-v(outn)
-meas tran full_start find dout at=20n
-meas tran full_end avg dout from=250n to=300n
-let full_mv = 1e3*full_end
-let full_drift_mv = 1e3*abs(full_end - full_start)
+set index = 0
+foreach average 0 0.61m
+  alter iph dc=$average
+  tran 1n 300n
+  let dout = v(outp)-v(outn)
+  meas tran at_start find dout at=20n
+  meas tran at_end avg dout from=250n to=300n
+  let offset = 1e3*at_end
+  let drift = 1e3*abs(at_end - at_start)
+  set offset$index = $&offset
+  set drift$index = $&drift
+  let next = $index + 1
+  set index = $&next
+end
 
 let cases = vector(2)
-let cases[0] = abs($dark_value)
-let cases[1] = abs(full_mv)
-let offset_mv = vecmax(cases)
+let cases[0] = abs($offset0)
+let cases[1] = abs($offset1)
 let drifts = vector(2)
-let drifts[0] = $dark_drift_value
-let drifts[1] = full_drift_mv
+let drifts[0] = $drift0
+let drifts[1] = $drift1
+let offset_mv = vecmax(cases)
 let drift_mv = vecmax(drifts)
-echo "offset_dark_mv = $dark_value"
-echo "offset_610ua_mv = $&full_mv"
+echo "offset_dark_mv = $offset0"
+echo "offset_610ua_mv = $offset1"
 echo "drift_mv = $&drift_mv"
 echo "offset_mv = $&offset_mv"
 .endc

@@ -29,57 +29,42 @@ iprobe 0 in dc 0 ac 0
 set num_threads=1
 op
 
-* WITH THE PHOTODIODE
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 1e6 100e9
-let tv = -v(fb)/v(in)
-set tv_plot = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1e6 100e9
-let ti = i(vprobe)/(1 - i(vprobe))
-let tv = {$tv_plot}.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = abs(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac f_cross when loop_mag=1 fall=1
-meas ac phase_cross find loop_phase at=f_cross
-let margin = 180 + phase_cross
-let f_ghz = f_cross/1e9
-set pm_pd = $&margin
-set f_pd = $&f_ghz
-
-* WITHOUT THE PHOTODIODE
-alter cpd c=1e-18
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 1e6 100e9
-let tv = -v(fb)/v(in)
-set tv_plot = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1e6 100e9
-let ti = i(vprobe)/(1 - i(vprobe))
-let tv = {$tv_plot}.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = abs(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac f_cross when loop_mag=1 fall=1
-meas ac phase_cross find loop_phase at=f_cross
-let margin = 180 + phase_cross
-let f_ghz = f_cross/1e9
-set pm_bare = $&margin
-set f_bare = $&f_ghz
+* With the photodiode, then with its capacitance taken away
+set index = 0
+foreach capacitance 0.5p 1e-18
+  alter cpd c=$capacitance
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 40 1e6 100e9
+  let tv = -v(fb)/v(in)
+  set tv_plot = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 1e6 100e9
+  let ti = i(vprobe)/(1 - i(vprobe))
+  let tv = {$tv_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_mag = abs(loop)
+  let loop_phase = 180/pi*cph(loop)
+  alter iprobe acmag=0
+  meas ac f_cross when loop_mag=1 fall=1
+  meas ac phase_cross find loop_phase at=f_cross
+  let margin = 180 + phase_cross
+  let f_ghz = f_cross/1e9
+  set pm$index = $&margin
+  set fc$index = $&f_ghz
+  let next = $index + 1
+  set index = $&next
+end
 
 let margins = vector(2)
-let margins[0] = $pm_pd
-let margins[1] = $pm_bare
+let margins[0] = $pm0
+let margins[1] = $pm1
 let pm = vecmin(margins)
-echo "pm_photodiode_deg = $pm_pd"
-echo "crossover_photodiode_ghz = $f_pd"
-echo "pm_bare_deg = $pm_bare"
-echo "crossover_bare_ghz = $f_bare"
+echo "pm_photodiode_deg = $pm0"
+echo "crossover_photodiode_ghz = $fc0"
+echo "pm_bare_deg = $pm1"
+echo "crossover_bare_ghz = $fc1"
 echo "phase_margin_deg = $&pm"
 .endc
 .end
