@@ -2,20 +2,24 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+PYTHON_EXE ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := build/stimuli/prbs_min.sp build/stimuli/prbs_max.sp
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all traffic build netlists rtl stimuli test test-scripts seq-reset optable settling results plots clean
+.PHONY: all traffic build netlists layout reduced rtl stimuli test test-scripts seq-reset optable settling results schematic-results plots clean
 all: traffic
 
 # LIVE TRAFFIC AT THE TYPICAL CORNER
 traffic: build
 	signoff sim signoff/carlimo.toml prbs_min --corner tt | grep -E '^(prbs_min|row)'
 
-build: netlists rtl stimuli
+build: netlists layout reduced rtl stimuli
 
 # XSCHEM NETLISTS
 # xschem needs a ~/.xschem folder, and several starting at once need the
@@ -27,6 +31,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# LAYOUT
+# Each script draws its block from the kit's generators and writes the GDS in
+# the same Magic session. Magic returns 0 after a Tcl error, so the GDS must be
+# new to count.
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.log 2>&1 </dev/null
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# REDUCED EXTRACTION
+# signoff's own extraction keeps every unit of the tail and limit arrays as a
+# device, which makes the receiver's transients several times slower. The
+# receiver simulates the same netlist with each array of at least eight
+# identical parallel units merged into one multiplied device.
+REDUCED := $(LAYOUTS:%=build/reduced/%.spice)
+reduced: $(REDUCED)
+
+build/reduced/%.spice: build/gds/%.gds build/xschem/%.spice scripts/merge_parallel.py
+	signoff extract signoff/$*.toml $* >build/gds/$*.extract.log 2>&1 || { cat build/gds/$*.extract.log; exit 1; }
+	python3 scripts/merge_parallel.py build/extracted/$*.spice --output $@
 
 # SEQUENCER
 # Icarus image that d_cosim runs in the transistor decks
@@ -85,10 +113,27 @@ clean:
 results:
 	python3 scripts/results.py --output doc/results.rst
 
+# SCHEMATIC RUN
+# The benches of every configuration on the schematics, for the schematic
+# column of the Results document. About as long as make test, outside CI.
+# The operating-point bench reads the limiter's nets by their extracted names,
+# so it runs on the extracted core alone.
+RECEIVER_BENCHES := prbs_min prbs_max limiter_ac noise cutoff offset power prodtest seq_reset \
+	tia_loop cherry_loop dc_loop tia_overload dc_recovery
+CROSSING_BENCHES := prbs_min prbs_max limiter_ac cutoff prodtest tia_loop cherry_loop dc_loop tia_overload power offset
+
+schematic-results: build
+	signoff sim signoff/carlimo.toml $(RECEIVER_BENCHES) --schematic -j 8 --out build/signoff/carlimo.schematic
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --schematic -j 8 --out build/signoff/crossings.schematic
+	signoff sim signoff/limiter.toml limiter_block --schematic -j 8 --out build/signoff/limiter.schematic
+	signoff sim signoff/dcloop.toml dcloop_block --schematic -j 8 --out build/signoff/dcloop.schematic
+
 # DATASHEET PLOTS
 # From the waveforms that the last make test left in build/signoff; needs
 # matplotlib, which CI does not install.
-plots:
+plots: layout
 	@mkdir -p doc/img
-	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_min/tt/prbs.txt --title "20 uApp, tt, schematic" --output doc/img/eye_min_tt.png
-	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_max/tt/prbs.txt --title "1 mApp, tt, schematic" --output doc/img/eye_max_tt.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/limiter.gds --output doc/img/layout_limiter.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/dcloop.gds --output doc/img/layout_dcloop.png
+	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_min/tt/prbs.txt --title "20 uApp, tt, extracted limiter and DC loop" --output doc/img/eye_min_tt.png
+	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_max/tt/prbs.txt --title "1 mApp, tt, extracted limiter and DC loop" --output doc/img/eye_max_tt.png

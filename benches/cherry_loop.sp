@@ -1,7 +1,7 @@
 Limiter cell local loop gain by Tian's injection, each of the four cells
-* The limiter is built here from its four cells so that each cell's feedback
-* pins can be opened. Two matched TIAs drive the buffer, so the chain sits at
-* its balanced operating point without the DC loop.
+* The limiter's feedback pins are opened one cell at a time. Two matched TIAs
+* drive the buffer, so the chain sits at its balanced operating point without
+* the DC loop.
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -17,18 +17,8 @@ xs2d tia_b tia_a s2d_p s2d_n vdd 0 s2d
 
 * LIMITER WITH OPEN FEEDBACK PINS
 * Cell k drives op<k> and on<k>, and its feedback pins are fp<k> and fn<k>.
-x1 s2d_p s2d_n op1 on1 fp1 fn1 vbn vdd 0 cherry_hooper
-x2 op1 on1 op2 on2 fp2 fn2 vbn vdd 0 cherry_hooper
-x3 op2 on2 op3 on3 fp3 fn3 vbn vdd 0 cherry_hooper
-x4 op3 on3 op4 on4 fp4 fn4 vbn vdd 0 cherry_hooper
-cw1 op1 0 10f
-cw2 on1 0 10f
-cw3 op2 0 10f
-cw4 on2 0 10f
-cw5 op3 0 10f
-cw6 on3 0 10f
-cw7 op4 0 10f
-cw8 on4 0 10f
+xlim s2d_p s2d_n op4 on4 op1 on1 op2 on2 op3 on3
++ fp1 fn1 fp2 fn2 fp3 fn3 fp4 fn4 vbn vdd 0 limiter
 
 * DRIVER AND LOADS
 xdrv op4 on4 outp outn vbn vdd 0 cml_driver

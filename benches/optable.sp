@@ -20,17 +20,98 @@ rload outp outn 100
 cloadp outp 0 0.1p
 cloadn outn 0 0.1p
 
+* PROBE REPLICAS
+* The limiter and the DC loop are simulated from their extracted layouts,
+* whose devices are renumbered, so their operating points are read from
+* replicas. Each replica sees the voltages of its device's nodes through
+* controlled sources and loads nothing.
+.subckt replica_nlvt d g s w=1 l=0.15 nf=1 mult=1
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+xm dd gg ss 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf} mult={mult} m={mult}
++ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
++ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
+.ends
+
+.subckt replica_n d g s w=1 l=0.15 nf=1 mult=1
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+xm dd gg ss 0 sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} mult={mult} m={mult}
++ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
++ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
+.ends
+
+.subckt replica_p d g s b w=1 l=0.15 nf=1 mult=1 lvt=0
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sky130_fd_pr__pfet_01v8 w={w} l={l} nf={nf} mult={mult} m={mult}
++ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
++ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
+.ends
+
+.subckt replica_plvt d g s b w=1 l=0.15 nf=1 mult=1
+ed dd 0 d 0 1
+eg gg 0 g 0 1
+es ss 0 s 0 1
+eb bb 0 b 0 1
+xm dd gg ss bb sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} mult={mult} m={mult}
++ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
++ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
+.ends
+
+* Limiter cell k takes its input from stage k-1 and its X nodes and tails are
+* the flat nets x<k>_xa, x<k>_xb, x<k>_tail1 and x<k>_tail2 of the layout.
+xrl1m1a xdut.xlim.x1_xa xdut.s2d_p xdut.xlim.x1_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl1m1b xdut.xlim.x1_xb xdut.s2d_n xdut.xlim.x1_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl1m2a xdut.lim1_p xdut.xlim.x1_xa xdut.xlim.x1_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl1m2b xdut.lim1_n xdut.xlim.x1_xb xdut.xlim.x1_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl1mt1 xdut.xlim.x1_tail1 xdut.vbn 0 replica_n w=2 l=0.5 mult=60
+xrl1mt2 xdut.xlim.x1_tail2 xdut.vbn 0 replica_n w=2 l=0.5 mult=100
+xrl2m1a xdut.xlim.x2_xa xdut.lim1_p xdut.xlim.x2_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl2m1b xdut.xlim.x2_xb xdut.lim1_n xdut.xlim.x2_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl2m2a xdut.lim2_p xdut.xlim.x2_xa xdut.xlim.x2_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl2m2b xdut.lim2_n xdut.xlim.x2_xb xdut.xlim.x2_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl2mt1 xdut.xlim.x2_tail1 xdut.vbn 0 replica_n w=2 l=0.5 mult=60
+xrl2mt2 xdut.xlim.x2_tail2 xdut.vbn 0 replica_n w=2 l=0.5 mult=100
+xrl3m1a xdut.xlim.x3_xa xdut.lim2_p xdut.xlim.x3_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl3m1b xdut.xlim.x3_xb xdut.lim2_n xdut.xlim.x3_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl3m2a xdut.lim3_p xdut.xlim.x3_xa xdut.xlim.x3_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl3m2b xdut.lim3_n xdut.xlim.x3_xb xdut.xlim.x3_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl3mt1 xdut.xlim.x3_tail1 xdut.vbn 0 replica_n w=2 l=0.5 mult=60
+xrl3mt2 xdut.xlim.x3_tail2 xdut.vbn 0 replica_n w=2 l=0.5 mult=100
+xrl4m1a xdut.xlim.x4_xa xdut.lim3_p xdut.xlim.x4_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl4m1b xdut.xlim.x4_xb xdut.lim3_n xdut.xlim.x4_tail1 replica_nlvt w=12 l=0.15 nf=4
+xrl4m2a xdut.lim_p xdut.xlim.x4_xa xdut.xlim.x4_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl4m2b xdut.lim_n xdut.xlim.x4_xb xdut.xlim.x4_tail2 replica_nlvt w=20 l=0.15 nf=4
+xrl4mt1 xdut.xlim.x4_tail1 xdut.vbn 0 replica_n w=2 l=0.5 mult=60
+xrl4mt2 xdut.xlim.x4_tail2 xdut.vbn 0 replica_n w=2 l=0.5 mult=100
+
+* DC loop devices, the sink's drain on IN
+xrdma xdut.xdc.da xdut.xdc.fp xdut.xdc.tail replica_n w=40 l=2 nf=4
+xrdmb xdut.xdc.db xdut.xdc.fn xdut.xdc.tail replica_n w=40 l=2 nf=4
+xrdmt xdut.xdc.tail xdut.vbn 0 replica_n w=0.5 l=0.9
+xrdmnoc xdut.xdc.out xdut.vbn xdut.xdc.nod replica_n w=4 l=1
+xrdmno xdut.xdc.nod xdut.xdc.nd 0 replica_n w=8 l=16 nf=2
+xrdms in xdut.xdc.ctl xdut.xdc.degen replica_n w=40 l=0.5 nf=4
+xrdmoa1 xdut.xdc.out xdut.xdc.da xdut.xdc.pa vdd replica_plvt w=0.84 l=8
+xrdmob1 xdut.xdc.nd xdut.xdc.db xdut.xdc.pb vdd replica_plvt w=0.84 l=8
+xrdmped in xdut.xdc.vbp_quiet vdd vdd replica_p w=8 l=0.5 mult=4
+
 .control
 set num_threads=1
 set nodes = ( in outp outn cmp xdut.vbn xdut.vbp xdut.tia_out xdut.dummy_in xdut.dummy_out )
-set nodes = ( $nodes xdut.s2d_p xdut.s2d_n xdut.xlim.o1p xdut.xlim.o1n xdut.xlim.o2p xdut.xlim.o2n )
-set nodes = ( $nodes xdut.xlim.o3p xdut.xlim.o3n xdut.lim_p xdut.lim_n )
-set nodes = ( $nodes xdut.xlim.x1.xa xdut.xlim.x1.xb xdut.xlim.x1.tail1 xdut.xlim.x1.tail2 )
-set nodes = ( $nodes xdut.xlim.x2.xa xdut.xlim.x2.xb xdut.xlim.x2.tail1 xdut.xlim.x2.tail2 )
-set nodes = ( $nodes xdut.xlim.x3.xa xdut.xlim.x3.xb xdut.xlim.x3.tail1 xdut.xlim.x3.tail2 )
-set nodes = ( $nodes xdut.xlim.x4.xa xdut.xlim.x4.xb xdut.xlim.x4.tail1 xdut.xlim.x4.tail2 )
+set nodes = ( $nodes xdut.s2d_p xdut.s2d_n xdut.lim1_p xdut.lim1_n xdut.lim2_p xdut.lim2_n )
+set nodes = ( $nodes xdut.lim3_p xdut.lim3_n xdut.lim_p xdut.lim_n )
+set nodes = ( $nodes xdut.xlim.x1_xa xdut.xlim.x1_xb xdut.xlim.x1_tail1 xdut.xlim.x1_tail2 )
+set nodes = ( $nodes xdut.xlim.x2_xa xdut.xlim.x2_xb xdut.xlim.x2_tail1 xdut.xlim.x2_tail2 )
+set nodes = ( $nodes xdut.xlim.x3_xa xdut.xlim.x3_xb xdut.xlim.x3_tail1 xdut.xlim.x3_tail2 )
+set nodes = ( $nodes xdut.xlim.x4_xa xdut.xlim.x4_xb xdut.xlim.x4_tail1 xdut.xlim.x4_tail2 )
 set nodes = ( $nodes xdut.xdrv.pn xdut.xdrv.pp xdut.xdrv.tail1 xdut.xdrv.tail2 )
-set nodes = ( $nodes xdut.xdc.fp xdut.xdc.fn xdut.xdc.tail xdut.xdc.da xdut.xdc.db xdut.xdc.ctl )
+set nodes = ( $nodes xdut.xdc.fp xdut.xdc.fn xdut.xdc.tail xdut.xdc.da xdut.xdc.db xdut.xdc.ctl xdut.xdc.out )
 set nodes = ( $nodes xdut.xdc.limit xdut.xinj.pgate xdut.xinj.ngate xdut.xinj.pgate5 xdut.xinj.ngate5 )
 set nodes = ( $nodes xdut.xcmp.tgate xdut.xcmp.stage xdut.xcmp.first )
 save $nodes vdd#branch
@@ -131,20 +212,20 @@ end
 
 * LIMITER CELLS
 foreach cell 1 2 3 4
-  let value = v(xdut.xlim.x{$cell}.xa)
+  let value = v(xdut.xlim.x{$cell}_xa)
   echo "lim{$cell}_xa_v = $&value"
-  let value = v(xdut.xlim.x{$cell}.xb)
+  let value = v(xdut.xlim.x{$cell}_xb)
   echo "lim{$cell}_xb_v = $&value"
-  let value = v(xdut.xlim.x{$cell}.tail1)
+  let value = v(xdut.xlim.x{$cell}_tail1)
   echo "lim{$cell}_tail1_v = $&value"
-  let value = v(xdut.xlim.x{$cell}.tail2)
+  let value = v(xdut.xlim.x{$cell}_tail2)
   echo "lim{$cell}_tail2_v = $&value"
   foreach dev mt1 mt2
-    let value = 1e3*@m.xdut.xlim.x{$cell}.x{$dev}.msky130_fd_pr__nfet_01v8[id]
+    let value = 1e3*@m.xrl{$cell}{$dev}.xm.msky130_fd_pr__nfet_01v8[id]
     echo "lim{$cell}_{$dev}_id_ma = $&value"
   end
   foreach dev m1a m1b m2a m2b
-    let value = 1e3*(@m.xdut.xlim.x{$cell}.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xlim.x{$cell}.x{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let value = 1e3*(@m.xrl{$cell}{$dev}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrl{$cell}{$dev}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     echo "lim{$cell}_{$dev}_headroom_mv = $&value"
     if value < worst
       let worst = value
@@ -152,7 +233,7 @@ foreach cell 1 2 3 4
     end
   end
   foreach dev mt1 mt2
-    let value = 1e3*(@m.xdut.xlim.x{$cell}.x{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlim.x{$cell}.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+    let value = 1e3*(@m.xrl{$cell}{$dev}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xrl{$cell}{$dev}.xm.msky130_fd_pr__nfet_01v8[vdsat])
     echo "lim{$cell}_{$dev}_headroom_mv = $&value"
     if value < worst
       let worst = value
@@ -161,18 +242,18 @@ foreach cell 1 2 3 4
   end
 end
 
-* Cell outputs, named at the limiter level
-let value = v(xdut.xlim.o1p)
+* Cell outputs
+let value = v(xdut.lim1_p)
 echo "lim1_outp_v = $&value"
-let value = v(xdut.xlim.o1n)
+let value = v(xdut.lim1_n)
 echo "lim1_outn_v = $&value"
-let value = v(xdut.xlim.o2p)
+let value = v(xdut.lim2_p)
 echo "lim2_outp_v = $&value"
-let value = v(xdut.xlim.o2n)
+let value = v(xdut.lim2_n)
 echo "lim2_outn_v = $&value"
-let value = v(xdut.xlim.o3p)
+let value = v(xdut.lim3_p)
 echo "lim3_outp_v = $&value"
-let value = v(xdut.xlim.o3n)
+let value = v(xdut.lim3_n)
 echo "lim3_outn_v = $&value"
 let value = v(xdut.lim_p)
 echo "lim4_outp_v = $&value"
@@ -224,14 +305,14 @@ let value = v(xdut.xdc.ctl)
 echo "dc_ctl_v = $&value"
 let value = v(xdut.xdc.limit)
 echo "dc_limit_v = $&value"
-let value = 1e6*@m.xdut.xdc.xmt.msky130_fd_pr__nfet_01v8[id]
+let value = 1e6*@m.xrdmt.xm.msky130_fd_pr__nfet_01v8[id]
 echo "dc_mt_id_ua = $&value"
-let value = 1e6*@m.xdut.xdc.xms.msky130_fd_pr__nfet_01v8[id]
+let value = 1e6*@m.xrdms.xm.msky130_fd_pr__nfet_01v8[id]
 echo "dc_ms_id_ua = $&value"
-let value = 1e6*@m.xdut.xdc.xmped.msky130_fd_pr__pfet_01v8[id]
+let value = 1e6*@m.xrdmped.xm.msky130_fd_pr__pfet_01v8[id]
 echo "dc_mped_id_ua = $&value"
 foreach dev ma mb mt mnoc mno ms
-  let value = 1e3*(@m.xdut.xdc.x{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdc.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let value = 1e3*(@m.xrd{$dev}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xrd{$dev}.xm.msky130_fd_pr__nfet_01v8[vdsat])
   echo "dc_{$dev}_headroom_mv = $&value"
   if value < worst
     let worst = value
@@ -239,14 +320,14 @@ foreach dev ma mb mt mnoc mno ms
   end
 end
 foreach dev moa1 mob1
-  let value = 1e3*(@m.xdut.xdc.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xdc.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let value = 1e3*(@m.xrd{$dev}.xm.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xrd{$dev}.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "dc_{$dev}_headroom_mv = $&value"
   if value < worst
     let worst = value
     set worst_device = xdut.xdc.x{$dev}
   end
 end
-let value = 1e3*(@m.xdut.xdc.xmped.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xdc.xmped.msky130_fd_pr__pfet_01v8[vdsat])
+let value = 1e3*(@m.xrdmped.xm.msky130_fd_pr__pfet_01v8[vds] - @m.xrdmped.xm.msky130_fd_pr__pfet_01v8[vdsat])
 echo "dc_mped_headroom_mv = $&value"
 if value < worst
   let worst = value

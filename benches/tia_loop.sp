@@ -49,7 +49,10 @@ foreach capacitance 0.5p 1e-18
   alter iprobe acmag=0
   meas ac f_cross when loop_mag=1 fall=1
   meas ac phase_cross find loop_phase at=f_cross
-  let margin = 180 + phase_cross
+  * The unwrapped phase can start a turn away once the DC loop adds its own
+  * low-frequency turn, so the margin takes the crossing's principal value.
+  let principal = phase_cross - 360*floor((phase_cross + 180)/360)
+  let margin = 180 + principal
   let f_ghz = f_cross/1e9
   set pm$index = $&margin
   set fc$index = $&f_ghz

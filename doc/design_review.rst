@@ -133,6 +133,63 @@ Second review
      - ``crossing_eye_max_input``, ``crossing_jitter_max_input``,
        ``crossing_tia_overload``; a column of the operating-point tables
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on its schematics before the limiter and the DC
+loop were drawn. The table keeps the review's cases with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - vbp sits 4 % low at slow_cold, because the bias cell's NMOS into the
+       PMOS diode sees V_DS = vbp (0.50 V) while its own diode sits at
+       0.81 V.
+     - low
+     - Not mended. Every PMOS source is 4 % low there and no row fails; a
+       cascoded reference would move vbn for every tail of the receiver.
+       The case stays on the pending list.
+     - ``bias_vbp_slow_cold`` in the pending list; the bias rows of the
+       operating-point tables
+   * - 2
+     - The Cherry-Hooper loop bench prints 180 degrees where the loop gain
+       never reaches unity, which hides how close the drawn cells come.
+     - low
+     - The 180 degrees stay, and the peak loop gain is a stretch row beside
+       them at every corner and crossing.
+     - ``cherry_hooper_peak_loop_gain``,
+       ``crossing_cherry_hooper_peak_loop_gain``
+   * - 3
+     - The TIA loop, the Cherry-Hooper loop and the production test never ran
+       at the crossings.
+     - medium
+     - Each block's shortest bench now runs at all three crossings: the two
+       loops, the limiter's gain and bandwidth, the DC loop's margin and band
+       gain, power, the systematic offset and the production test.
+     - the ``crossing_*`` rows
+   * - 4
+     - The offset row mixes the drawn core's systematic offset with the
+       random one.
+     - medium
+     - A row without mismatch at every corner and crossing, held to 3 mV so
+       that 12 mV of the 15 mV limit stays for mismatch.
+     - ``output_offset_systematic``,
+       ``crossing_output_offset_systematic``
+   * - 5
+     - Nothing shows that the comparator's offset and the injector's current
+       error leave the small step readable over mismatch.
+     - medium
+     - The production test runs on five fixed-seed samples at tt, whose pass
+       flag and agreement must hold in every sample.
+     - ``test_pass_mismatch``, ``test_agrees_mismatch``
+
 Settling run
 ------------
 

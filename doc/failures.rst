@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure that a simulation showed while the first cut was
-designed, with its cause and the fix that went in. All runs were on the
-schematic netlists with the kit's corner models.
+Each entry is a failure that a simulation showed while the receiver was
+designed and drawn, with its cause and the fix that went in. The entries up
+to the bias filters were found on the schematic netlists, the later ones on
+the extracted limiter and DC loop (capacitance only), all with the kit's
+corner models.
 
 Limiter second tail out of headroom
 -----------------------------------
@@ -102,3 +104,97 @@ with high R and C, at 0.61 mA average. The TIA's transimpedance rose from
   and 1 pF each, a 1.6 MHz pole. The loop's gain above 30 MHz fell below 0.01,
   the cutoff there is 0.40 MHz, and ``dc_loop_band_gain`` now guards the band
   at every corner.
+
+DC loop past the integrator on the first drawn loop
+---------------------------------------------------
+
+With the first layout of the DC loop in the receiver, ``dc_loop`` at ff,
+-40 C, 1.89 V with high R and C crossed over at 3.4 MHz with -53 degrees of
+phase margin, and the loop's gain stayed near 0.1 from 30 MHz to 1 GHz
+(0.0095 on the schematic). The cutoff there rose from 0.40 to 0.72 MHz.
+
+- Cause: the ripple filter's outputs fp and fn carry the limiter's signal,
+  and fn ran beside two bias nets. CF's bottom-plate riser ran 0.4 um from
+  CPF's (vbp_quiet, the pedestal's filtered gate) and fn's track in channel F
+  lay next to vbn's, which left 4.3 fF more on fn than on fp toward vbp_quiet
+  and 7.6 fF more toward vbn. Through the pedestal the sink then followed the
+  limiter directly, a path that skips the integrator and stays flat with
+  frequency.
+- Fix: a vdd shield between fp, fn and the bias tracks in channel F, vbn moved
+  to the far side of channel U, CF placed lowest in the capacitor column with
+  its stubs 2 um clear of the other risers, the filter's risers 3 um clear of
+  the bias risers, and the two resistor banks 12 um apart. The imbalance
+  toward vbp_quiet fell below 0.1 fF and toward vbn to 0.8 fF, and the same
+  case gave 57.6 degrees and a band gain of 0.058 (``signoff sim``, extracted
+  limiter and DC loop).
+
+Integrator offset over its share on the drawn loop
+--------------------------------------------------
+
+The DC loop's own row, the integrator's input offset over 30 fixed-seed
+samples at tt, gave 10.1 mV against its 9.3 mV share on the drawn loop
+(sigma near 2 mV).
+
+- Cause: the 1:300 copies (0.84 um by 8 um, two in series a side) run at a few
+  nA in weak inversion, so each one's threshold mismatch of about 2 mV moves
+  its current by about 6 %, which the pair refers to its input as about 2 mV.
+- First fix: copies of 1.68 um by 16 um, four times the area at the same
+  ratio. The worst sample fell to 4.1 mV, but ``crossing_dc_loop_stability``
+  fell from 57.6 to 42.4 degrees at ff with high R and C. The node between
+  the two series copies sees the upper copy's weak-inversion impedance (a few
+  nA over n U_T) against the lower copy's gate capacitance, so its pole moves
+  down with the copies' area at a fixed copy current and had come near the
+  loop's 0.5 MHz crossover.
+- Fix: copies of 1.19 um by 11.3 um, twice the first area. The worst of the
+  30 samples is 4.9 mV, and the fast crossing keeps 48.6 degrees and a band
+  gain of 0.081 (``signoff sim``, extracted limiter and DC loop). Offset and
+  that pole trade against each other at a given integrator transconductance,
+  so either further step needs a larger C_I with more copy current.
+
+Drawn fingers against the schematic's multi-finger devices
+----------------------------------------------------------
+
+The extracted limiter gives 1.3 dB more gain than its schematic at every
+corner (51.0 against 49.8 dB at slow) and 20 % less bandwidth (1399 against
+1807 MHz at slow, from ``limiter_block``).
+
+- Cause: the bandwidth falls with the drawn wiring's capacitance, half of it
+  the coupling between the two sides of each differential node. The gain
+  moves because the kit's models treat a schematic device of W = 12 um with
+  nf = 4 differently from the four 3 um fingers that the layout extracts as
+  separate devices. With 0.66 V on the gate and 0.6 V on the drain, at tt,
+  the first carries 108 uA and the second 87 uA (ngspice on the kit's models
+  alone, outside the project's benches).
+- Fix: none needed for the limiter, whose rows are judged on the extracted
+  netlist and hold with margin. The blocks that are still schematics (TIA,
+  buffer, driver) use multi-finger devices too, so their figures can move the
+  same way once drawn.
+
+Receiver transients slowed by the drawn unit arrays
+---------------------------------------------------
+
+With both blocks drawn, one production-test run took over 18 minutes against
+2 minutes on the schematics, and a CI run would have taken well over its
+30 minutes.
+
+- Cause: the extraction keeps every unit of the limiter's tail arrays (640
+  units of 2 um by 0.5 um) and of the sink's limit device (80 units) as its
+  own device, where the schematic has one multiplied device each. A short
+  transient on the receiver took 48 s against 5.6 s on the schematics, 40 s of
+  it from the limiter.
+- Fix: the receiver simulates the extracted netlist with each group of at
+  least eight identical parallel units merged into one multiplied device
+  (``make reduced``), with every capacitor kept. The same transient then took
+  15 s and gave the same offset within 0.1 uV. The merged arrays share one
+  mismatch draw, as the schematic's multiplied devices do; the pairs and the
+  integrator's copies keep a draw per finger.
+
+TIA loop margin read a turn away
+--------------------------------
+
+On the extracted core ``tia_loop`` printed 418 degrees at slow_cold.
+
+- Cause: with the drawn DC loop, the unwrapped loop phase started one turn
+  higher at 1 MHz, and the bench added 180 degrees to the phase at crossover
+  as it stood.
+- Fix: the bench takes the principal value of the phase at crossover.

@@ -1,9 +1,8 @@
-* Carlimo receiver macro. The leaf cells come from the xschem netlists, the
-* limiter from its own SPICE level and the sequencer from its d_cosim wrapper.
+* Carlimo receiver macro. The leaf cells, the limiter among them, come from the
+* xschem netlists and the sequencer from its d_cosim wrapper.
 * carlimo_core is the analog receiver with the test controls as pins. Its FB and
 * SINK pins are the TIA feedback end and the DC-loop sink; the macro ties both to
 * IN, and the loop-gain benches open them.
-.include spice/limiter.spice
 .include spice/sequencer.spice
 
 .subckt carlimo_core IN FB SINK OUTP OUTN IBIAS HOLD INJ_EN INJ_POS INJ_BIG CMP_EN CMP VDD VSS
@@ -13,7 +12,10 @@ xbias IBIAS VDD vbn vbp VDD VSS bias
 xtia IN FB tia_out vbp VDD VSS tia
 xdummy dummy_in dummy_in dummy_out vbp VDD VSS tia
 xs2d dummy_out tia_out s2d_p s2d_n VDD VSS s2d
-xlim s2d_p s2d_n lim_p lim_n vbn VDD VSS limiter
+* Each limiter cell's feedback ends are tied to its own outputs here, so the
+* loop-gain bench can open them.
+xlim s2d_p s2d_n lim_p lim_n lim1_p lim1_n lim2_p lim2_n lim3_p lim3_n
++ lim1_p lim1_n lim2_p lim2_n lim3_p lim3_n lim_p lim_n vbn VDD VSS limiter
 xdrv lim_p lim_n OUTP OUTN vbn VDD VSS cml_driver
 
 * The dummy input sees 0.5 pF, as IN sees the photodiode.

@@ -57,31 +57,31 @@ C {lab_pin.sym} 500 240 0 0 {name=l26 sig_type=std_logic lab=db}
 C {lab_pin.sym} 540 210 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 240 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {matched to MPA} 460 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 240 0 0 {name=MOA1 L=8 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 240 0 0 {name=MOA1 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 270 0 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 240 0 0 {name=l30 sig_type=std_logic lab=da}
 C {lab_pin.sym} 860 210 0 0 {name=l31 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 860 240 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {two in series, a 1:300 copy} 780 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 240 0 0 {name=MOA2 L=8 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two in series, a 1:300 copy, 13.4 um2 a device: offset against the pole at their midpoint} 780 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 240 0 0 {name=MOA2 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 270 0 0 {name=l33 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1140 240 0 0 {name=l34 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1180 210 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 240 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {second half of the copy} 1100 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 240 0 0 {name=MOB1 L=8 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 240 0 0 {name=MOB1 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l37 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1460 240 0 0 {name=l38 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1500 210 0 0 {name=l39 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1500 240 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {matched to MOA1} 1420 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 240 0 0 {name=MOB2 L=8 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 240 0 0 {name=MOB2 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l41 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1780 240 0 0 {name=l42 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1820 210 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 240 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {matched to MOA2} 1740 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MND L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MND L=16 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 450 0 0 {name=l45 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 180 480 0 0 {name=l46 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 220 510 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 500 480 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 510 0 0 {name=l51 sig_type=std_logic lab=nod}
 C {lab_pin.sym} 540 480 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {cascode holds MNO near MND's drain voltage over the whole sink range} 460 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 480 0 0 {name=MNO L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 480 0 0 {name=MNO L=16 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 450 0 0 {name=l53 sig_type=std_logic lab=nod}
 C {lab_pin.sym} 820 480 0 0 {name=l54 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 860 510 0 0 {name=l55 sig_type=std_logic lab=vss}
@@ -180,68 +180,4 @@ C {lab_pin.sym} 1780 960 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 930 0 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 960 0 0 {name=l107 sig_type=std_logic lab=vdd}
 T {off copy of MPED for the dummy} 1740 1010 0 0 0.2 0.2 {}
-C {capa.sym} 200 1200 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 200 1170 0 0 {name=l108 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 200 1230 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {wire load} 140 1250 0 0 0.2 0.2 {}
-C {capa.sym} 520 1200 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 520 1170 0 0 {name=l110 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 520 1230 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {wire load} 460 1250 0 0 0.2 0.2 {}
-C {capa.sym} 840 1200 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 840 1170 0 0 {name=l112 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 840 1230 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {wire load} 780 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1160 1200 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 1160 1170 0 0 {name=l114 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1160 1230 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {wire load} 1100 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1480 1200 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 1480 1170 0 0 {name=l116 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1480 1230 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {wire load} 1420 1250 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1200 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 1800 1170 0 0 {name=l118 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 1800 1230 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {wire load} 1740 1250 0 0 0.2 0.2 {}
-C {capa.sym} 200 1440 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 200 1410 0 0 {name=l120 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 200 1470 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {wire load} 140 1490 0 0 0.2 0.2 {}
-C {capa.sym} 520 1440 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 520 1410 0 0 {name=l122 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 520 1470 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {wire load} 460 1490 0 0 0.2 0.2 {}
-C {capa.sym} 840 1440 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 840 1410 0 0 {name=l124 sig_type=std_logic lab=out}
-C {lab_pin.sym} 840 1470 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {wire load} 780 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1160 1440 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 1160 1410 0 0 {name=l126 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 1160 1470 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {wire load} 1100 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1480 1440 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 1480 1410 0 0 {name=l128 sig_type=std_logic lab=limit}
-C {lab_pin.sym} 1480 1470 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {wire load} 1420 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1440 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 1800 1410 0 0 {name=l130 sig_type=std_logic lab=degen}
-C {lab_pin.sym} 1800 1470 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {wire load} 1740 1490 0 0 0.2 0.2 {}
-C {capa.sym} 200 1680 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 200 1650 0 0 {name=l132 sig_type=std_logic lab=nod}
-C {lab_pin.sym} 200 1710 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {wire load} 140 1730 0 0 0.2 0.2 {}
-C {capa.sym} 520 1680 0 0 {name=CW15 m=1 value=2f}
-C {lab_pin.sym} 520 1650 0 0 {name=l134 sig_type=std_logic lab=vbn_quiet}
-C {lab_pin.sym} 520 1710 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {wire load} 460 1730 0 0 0.2 0.2 {}
-C {capa.sym} 840 1680 0 0 {name=CW16 m=1 value=2f}
-C {lab_pin.sym} 840 1650 0 0 {name=l136 sig_type=std_logic lab=vbp_quiet}
-C {lab_pin.sym} 840 1710 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {wire load} 780 1730 0 0 0.2 0.2 {}
-C {capa.sym} 1160 1680 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 1160 1650 0 0 {name=l138 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1160 1710 0 0 {name=l139 sig_type=std_logic lab=vss}
-T {wire load} 1100 1730 0 0 0.2 0.2 {}
 T {The integrator output sits on C_I and the sink gate. Its mirrors let that node swing from about 0.3 V to VDD - 0.3 V.} -300 330 0 0 0.25 0.25 {}

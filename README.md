@@ -74,23 +74,24 @@ make          # builds everything and runs the live-traffic bench at tt: eye and
 make test     # what CI runs: build, the script tests, signoff run on each configuration
 ```
 
-`make test` prints the pending list at its end. Longer runs stay outside CI: `make optable` writes the operating-point tables at the four corners and three crossings, `make settling` runs the duty-cycle settling on transistors (about an hour of one core), and `make results` and `make plots` turn the last `make test` into the Results document and the eye plots.
+`make test` prints the pending list at its end. The build draws the limiter and the DC loop from their Magic scripts (`make layout`), and `make reduced` writes the extracted netlists that the receiver's benches simulate, in which each array of identical parallel units is one multiplied device. Longer runs stay outside CI: `make schematic-results` runs every bench on the schematics, `make results` turns it and the last `make test` into the Results document, `make plots` draws the eyes and the two layouts, `make optable` writes the operating-point tables at the four corners and three crossings, and `make settling` runs the duty-cycle settling on transistors (about an hour of one core).
 
 ## Tools
 
-- `signoff`, the project's sign-off command, which judges every row of signoff/carlimo.toml and signoff/crossings.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Python 3 with NumPy (and matplotlib for `make plots`).
+- `signoff`, the project's sign-off command, which judges every row of signoff/carlimo.toml and signoff/crossings.toml and signs off the drawn blocks with signoff/limiter.toml and signoff/dcloop.toml (DRC in KLayout and Magic, LVS in netgen, extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off.
+- ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Python 3 with NumPy (and matplotlib for `make plots`).
 - The SKY130 kit (sky130A) under `PDK_ROOT`, with its sky130_fd_pr devices and sky130_fd_sc_hd cells.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: bias, tia, s2d, cherry_hooper, dcloop, cml_driver, test_inj, test_cmp |
-| spice/ | the limiter, the receiver core and macro, the sequencer's d_cosim wrapper |
+| xschem/ | cells: bias, tia, s2d, cherry_hooper, limiter (four Cherry-Hooper cells), dcloop, cml_driver, test_inj, test_cmp |
+| layout/ | Magic scripts that draw the limiter and the DC loop from the kit's generators |
+| spice/ | the receiver core and macro, the sequencer's d_cosim wrapper |
 | rtl/ | the test sequencer |
 | benches/ | ngspice decks, one per bench, and the sequencer's reset test |
-| scripts/ | PRBS stimulus, eye and jitter measurement, operating-point and results tables, eye plots |
-| tests/ | tests of the scripts, with their inputs in tests/cases/ |
+| scripts/ | PRBS stimulus, eye and jitter measurement, netlist reduction, operating-point and results tables, plots |
+| tests/ | tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, operating points, results |
