@@ -30,7 +30,9 @@ same benches on every block's schematic. The first table of each section gives
 the worst figure of each row over its corners in both runs, with the corner
 where it falls, and the second gives the extracted run at every corner. A row
 with mismatch samples gives its worst sample. Rows that no bench measured yet
-are listed with a dash and stand in the pending list.
+are listed with a dash and stand in the pending list. The operating-point
+bench reads the limiter's inner nets by their extracted names, so
+``mission_headroom`` has no schematic figure.
 """
 
 

@@ -17,40 +17,56 @@ A shunt-feedback TIA turns the photocurrent into a voltage, and a matched dummy 
 
 ## Results
 
-Figures from the sign-off runs that `make test` makes (commit 813a86e), on the schematic netlists with estimated wire loads. The worst value over the corners is given with the corner where it occurs. The full tables, with every corner and the three crossings of the specification's ranges, are in the Results document under doc/.
+The limiter and the DC loop are drawn (Magic scripts under layout/) and signed off as blocks: DRC clean in KLayout and Magic, LVS-matched in netgen, and extracted with capacitance only. Every row of the specification runs on the receiver with those two blocks extracted and the others as schematics with their estimated wire loads. The table gives the worst figure over the corners, with its corner, from two runs of commit edffe9d: the CI run on a clean clone (extracted) and `make schematic-results` (every block on its schematic). The Results document under doc/ has every row at every corner and crossing.
 
-| figure | limit | worst | where | view |
-|---|---|---|---|---|
-| live traffic, 20 uApp: eye (function_typical at tt) | at least 200 mV | 294 mV | tt | schematic |
-| live traffic, 20 uApp: eye | at least 200 mV | 275 mV | fast | schematic |
-| live traffic, 20 uApp: jitter | at most 200 ps | 5.4 ps | slow_cold | schematic |
-| live traffic, 1 mApp: eye | at least 200 mV | 275 mV | fast | schematic |
-| live traffic, 1 mApp: jitter | at most 200 ps | 17 ps | slow_cold | schematic |
-| limiter gain, loaded by the driver | at least 30 dB | 49.2 dB | slow | schematic |
-| limiter bandwidth | at least 800 MHz (stretch 1100 MHz) | 1745 MHz | slow | schematic |
-| input-referred noise, 1 MHz to 875 MHz | at most 1.4 uA rms | 0.48 uA rms | slow | schematic |
-| output offset, loop closed, 30 samples | at most 15 mV | 9.9 mV | tt | schematic |
-| lower cutoff, largest of four averages | at most 1 MHz | 0.20 MHz | slow_cold | schematic |
-| power, test mode off | at most 47 mW | 33.4 mW | tt | schematic |
-| production test: pass, cycles, agreement | 1, at most 64, 1 | 1, 40, 1 | every corner | schematic |
-| TIA loop phase margin | at least 45 deg | 59 deg | slow_cold | schematic |
-| Cherry-Hooper local loop | at least 45 deg | no unity crossing (peak loop gain 0.77) | slow_cold | schematic |
-| DC-loop phase margin | at least 45 deg | 66 deg | tt | schematic |
-| sequencer reset: unknown outputs | 0 | 0 | Icarus | RTL |
-| limiter gain at ss, low R, 85 C | at least 30 dB | 35.5 dB | slow_low_rc | schematic |
-| lower cutoff at ff, high R and C | at most 1 MHz | 0.40 MHz | fast_high_rc | schematic |
-| eye at 1 mApp, ff, 85 C, 1.71 V | at least 200 mV | 255 mV | fast_hot_low | schematic |
+| figure | limit | schematic | extracted |
+|---|---|---|---|
+| live traffic, 20 uApp: eye (function_typical at tt) | at least 200 mV | 294 mV, tt | 295 mV, tt |
+| live traffic, 20 uApp: eye | at least 200 mV | 275 mV, fast | 275 mV, fast |
+| live traffic, 20 uApp: jitter | at most 200 ps | 5.4 ps, slow_cold | 8.3 ps, slow_cold |
+| live traffic, 1 mApp: eye | at least 200 mV | 275 mV, fast | 275 mV, fast |
+| live traffic, 1 mApp: jitter | at most 200 ps | 19 ps, slow_cold | 30 ps, slow_cold |
+| limiter gain, loaded by the driver | at least 30 dB | 49.8 dB, slow | 51.0 dB, slow |
+| limiter bandwidth | at least 800 MHz (stretch 1100 MHz) | 1774 MHz, slow | 1381 MHz, slow |
+| input-referred noise, 1 MHz to 875 MHz | at most 1.4 uA rms | 0.48 uA rms, slow | 0.49 uA rms, slow |
+| output offset, loop closed, 30 samples | at most 15 mV | 8.4 mV, tt | 9.2 mV, tt |
+| output offset with no mismatch (project row) | at most 3 mV | 1.8 mV, slow | 1.8 mV, slow |
+| lower cutoff, largest of four averages | at most 1 MHz | 0.21 MHz, slow_cold | 0.20 MHz, slow_cold |
+| power, test mode off | at most 47 mW | 33.4 mW, tt | 33.4 mW, tt |
+| production test: pass, cycles, agreement | 1, at most 64, 1 | 1, 40, 1 at every corner | 1, 40, 1 at every corner |
+| production test over mismatch, 5 samples (project row) | pass and agree in each | all pass, tt | all pass, tt |
+| TIA loop phase margin | at least 45 deg | 59 deg, slow_cold | 58 deg, slow_cold |
+| Cherry-Hooper local loop | at least 45 deg | no unity crossing (peak loop gain 0.77), slow_cold | no unity crossing (peak 0.78), slow_cold |
+| DC-loop phase margin | at least 45 deg | 65.5 deg, tt | 62.2 deg, slow_cold |
+| DC-loop gain above 30 MHz (project row) | at most 0.1 | 0.003, slow | 0.064, slow_cold |
+| smallest saturation headroom, dark (project row) | at least 50 mV | not run | 146 mV, slow |
+| sequencer reset: unknown outputs | 0 | 0, Icarus | 0, Icarus |
+| DC-loop phase margin at ff, high R and C, -40 C | at least 45 deg | 50 deg, fast_high_rc | 49 deg, fast_high_rc |
+| limiter gain over the three crossings | at least 30 dB | 35.6 dB, fast_hot_low | 36.8 dB, fast_hot_low |
+| eye at 20 uApp, ss, low R and C, 85 C | at least 200 mV | 251 mV, slow_low_rc | 251 mV, slow_low_rc |
+| eye at 1 mApp, ff, 85 C, 1.71 V | at least 200 mV | 256 mV, fast_hot_low | 256 mV, fast_hot_low |
+
+The operating-point bench reads the limiter's inner nets by their extracted names and runs on the extracted core only. The drawn limiter gains 1.2 dB over its schematic because the kit's models treat a multi-finger schematic device and the drawn fingers differently, and loses a fifth of its bandwidth to wiring capacitance. The DC loop's gain above 30 MHz rises from coupling between the ripple filter's outputs and the bias nets that the layout keeps small but not nil; the design failures document has both.
+
+| drawn block | area | block rows (project's own), worst extracted |
+|---|---|---|
+| limiter | 158 x 55 um (8744 um2) | gain 47.3 dB (fast), bandwidth 1399 MHz (slow), loaded by the driver |
+| DC loop | 182 x 202 um (36636 um2) | integrator offset 4.9 mV of at most 9.3 mV (30 samples, tt) |
 
 ![eye at 20 uApp, tt](doc/img/eye_min_tt.png) ![eye at 1 mApp, tt](doc/img/eye_max_tt.png)
 
-The eyes are one PRBS7 period at tt from the same run, folded on two bit intervals (`make plots`).
+The eyes are one PRBS7 period at tt from the CI run, folded on two bit intervals (`make plots`).
 
-Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the sequencer's Verilator bench and OpenROAD flow, the layouts of the limiter and the DC loop, and the four planted faults. The run therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
+![limiter layout](doc/img/layout_limiter.png)
+![DC loop layout](doc/img/layout_dcloop.png)
 
-Known limits of the first cut, which no row of the specification covers:
+Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the sequencer's Verilator bench and OpenROAD flow, and the two planted faults that belong to them. The receiver's run therefore ends in SIGNOFF OPEN, not SIGNOFF PASS; the crossings and the two drawn blocks end in SIGNOFF PASS.
 
-- The DC loop slews at about 0.3 mV/us on C_I, so recovery from C_I at the supply rail takes about 6 ms at slow_cold (`dc_loop_recovery`), and acquisition after power-up is of the same order.
-- In traffic at 20 uApp the limited output changes the loop's input only through edge timing, so a duty-cycle error decays with a time constant of hundreds of microseconds (`make settling`).
+Known limits, which no row of the specification covers:
+
+- The DC loop slews at about 0.3 mV/us on C_I, so recovery from C_I at the supply rail takes about 6.5 ms at slow_cold (`dc_loop_recovery`), and acquisition after power-up is of the same order.
+- In traffic at 20 uApp the limited output changes the loop's input only through edge timing, so a duty-cycle error decays with a time constant of hundreds of microseconds (`make settling`, on the first cut's schematics).
+- vbp sits 4 % low at slow_cold (pending list).
 
 ## Pins
 
