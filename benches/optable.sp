@@ -43,7 +43,7 @@ xm dd gg ss 0 sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} mult={mult} m={mult}
 + pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
 .ends
 
-.subckt replica_p d g s b w=1 l=0.15 nf=1 mult=1 lvt=0
+.subckt replica_p d g s b w=1 l=0.15 nf=1 mult=1
 ed dd 0 d 0 1
 eg gg 0 g 0 1
 es ss 0 s 0 1
@@ -97,8 +97,8 @@ xrdmt xdut.xdc.tail xdut.vbn 0 replica_n w=0.5 l=0.9
 xrdmnoc xdut.xdc.out xdut.vbn xdut.xdc.nod replica_n w=4 l=1
 xrdmno xdut.xdc.nod xdut.xdc.nd 0 replica_n w=8 l=16 nf=2
 xrdms in xdut.xdc.ctl xdut.xdc.degen replica_n w=40 l=0.5 nf=4
-xrdmoa1 xdut.xdc.out xdut.xdc.da xdut.xdc.pa vdd replica_plvt w=0.84 l=8
-xrdmob1 xdut.xdc.nd xdut.xdc.db xdut.xdc.pb vdd replica_plvt w=0.84 l=8
+xrdmoa1 xdut.xdc.out xdut.xdc.da xdut.xdc.pa vdd replica_plvt w=1.19 l=11.3
+xrdmob1 xdut.xdc.nd xdut.xdc.db xdut.xdc.pb vdd replica_plvt w=1.19 l=11.3
 xrdmped in xdut.xdc.vbp_quiet vdd vdd replica_p w=8 l=0.5 mult=4
 
 .control
