@@ -5,6 +5,8 @@ import os
 import sys
 import tomllib
 
+from optable import simple_table
+
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 # The configurations in the order of the document, each with the order of its corners.
@@ -128,16 +130,6 @@ def worst_text(row, measured):
     return f"{format_number(value)} at {corner}{mark}"
 
 
-def render_table(header, lines):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def render(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return "\n".join([rule, render(header), rule] + [render(line) for line in lines] + [rule])
-
-
 def section(title, rows, corners, values, schematic_values):
     side_by_side = []
     for row in rows:
@@ -146,7 +138,7 @@ def section(title, rows, corners, values, schematic_values):
             worst_text(row, schematic_values.get(row["name"], {})),
             worst_text(row, values.get(row["name"], {})),
         ])
-    worst_table = render_table(["row", "limit", "unit", "schematic", "extracted"], side_by_side)
+    worst_table = simple_table(["row", "limit", "unit", "schematic", "extracted"], side_by_side)
 
     header = ["row", "limit", "unit"] + corners
     lines = []
@@ -163,7 +155,7 @@ def section(title, rows, corners, values, schematic_values):
             mark = "" if met(value, row) else " (unmet)"
             cells.append(format_number(value) + mark)
         lines.append(cells)
-    corner_table = render_table(header, lines)
+    corner_table = simple_table(header, lines)
     underline = "-" * len(title)
     return f"{title}\n{underline}\n\n{worst_table}\n\nExtracted run at every corner:\n\n{corner_table}\n"
 
