@@ -12,7 +12,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all traffic build netlists layout reduced rtl stimuli test test-scripts seq-reset optable settling results schematic-results plots clean
+.PHONY: all traffic build netlists layout reduced rtl stimuli test test-scripts seq-reset seq-bench seq-flow model-params model-settling model-acquisition optable settling results datasheet schematic-results plots clean
 all: traffic
 
 # LIVE TRAFFIC AT THE TYPICAL CORNER
@@ -67,6 +67,27 @@ build/rtl/test_sequencer.vvp: rtl/test_sequencer.sv
 seq-reset:
 	@benches/seq_reset/run.sh
 
+# Self-checking bench of the sequencer around the real-number model, in
+# Icarus and in Verilator
+seq-bench:
+	@benches/seq_bench/run.sh
+
+# Place and route through the stock OpenROAD flow, then slack at the slow and
+# fast library corners and the routing violations
+seq-flow:
+	@flow/run.sh
+
+# REAL-NUMBER MODEL
+# The committed parameter package is the model bench's set at the typical
+# corner. The records run the model in Verilator, outside CI, and their
+# results are recorded in the design review notes.
+model-params: build
+	signoff sim signoff/carlimo.toml model --corner tt --out build/signoff/model-params
+	cp build/signoff/model-params/spec/model/tt/model/carlimo_params.sv model/carlimo_params.sv
+
+model-settling model-acquisition: model-%:
+	benches/model_records/run.sh $*
+
 # PRBS7 PHOTOCURRENT
 stimuli: $(STIMULI)
 
@@ -84,6 +105,7 @@ test: build test-scripts
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
+	{ git describe --always --dirty 2>/dev/null || echo "a tree outside git"; } >build/signoff/commit.txt; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -108,17 +130,21 @@ build/stimuli/settling.sp: scripts/prbs.py
 clean:
 	rm -rf build
 
-# RESULTS DOCUMENT
+# RESULTS DOCUMENT AND DATASHEET TABLE
 # From the values that the last make test left in build/signoff.
 results:
 	python3 scripts/results.py --output doc/results.rst
+
+datasheet:
+	@test -s build/signoff/commit.txt || { echo "datasheet: no build/signoff/commit.txt, run make test first"; exit 1; }
+	python3 scripts/datasheet.py --run "make test at commit $$(cat build/signoff/commit.txt)" --output doc/datasheet_electrical.rst
 
 # SCHEMATIC RUN
 # The benches of every configuration on the schematics, for the schematic
 # column of the Results document. About as long as make test, outside CI.
 # The operating-point bench reads the limiter's nets by their extracted names,
 # so it runs on the extracted core alone.
-RECEIVER_BENCHES := prbs_min prbs_max limiter_ac noise cutoff offset power prodtest seq_reset \
+RECEIVER_BENCHES := prbs_min prbs_max limiter_ac noise cutoff offset power prodtest seq_reset model \
 	tia_loop cherry_loop dc_loop tia_overload dc_recovery
 CROSSING_BENCHES := prbs_min prbs_max limiter_ac cutoff prodtest tia_loop cherry_loop dc_loop tia_overload power offset
 
@@ -129,11 +155,18 @@ schematic-results: build
 	signoff sim signoff/dcloop.toml dcloop_block --schematic -j 8 --out build/signoff/dcloop.schematic
 
 # DATASHEET PLOTS
-# From the waveforms that the last make test left in build/signoff; needs
-# matplotlib, which CI does not install.
+# From the waveforms and curves that the last make test left in build/signoff
+# and the sequencer's routed GDS in build/flow; needs matplotlib, which CI
+# does not install.
 plots: layout
 	@mkdir -p doc/img
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/limiter.gds --output doc/img/layout_limiter.png
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/dcloop.gds --output doc/img/layout_dcloop.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/flow/results/sky130hd/test_sequencer/base/6_final.gds --output doc/img/layout_sequencer.png
 	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_min/tt/prbs.txt --title "20 uApp, tt, extracted limiter and DC loop" --output doc/img/eye_min_tt.png
 	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_max/tt/prbs.txt --title "1 mApp, tt, extracted limiter and DC loop" --output doc/img/eye_max_tt.png
+	python3 scripts/plot_curves.py transimpedance build/signoff/carlimo/spec/limiter_ac --view "extracted limiter and DC loop" --output doc/img/transimpedance.png
+	python3 scripts/plot_curves.py limiter build/signoff/carlimo/spec/limiter_ac --view "extracted limiter and DC loop" --output doc/img/limiter_response.png
+	python3 scripts/plot_curves.py noise build/signoff/carlimo/spec/noise --view "extracted limiter and DC loop" --output doc/img/input_noise.png
+	python3 scripts/plot_curves.py cutoff build/signoff/carlimo/spec/cutoff --view "extracted limiter and DC loop" --output doc/img/dc_loop_cutoff.png
+	python3 scripts/plot_curves.py prodtest build/signoff/carlimo/spec/prodtest --view "extracted limiter and DC loop, RTL sequencer" --output doc/img/prodtest.png

@@ -24,11 +24,14 @@ cloadn outn 0 0.1p
 .control
 set num_threads=1
 set index = 0
+set wr_singlescale
+set wr_vecnames
 foreach average 0 12u 0.3m 0.61m
   alter iph dc=$average
   op
   ac dec 40 100 1e9
   let gain = abs(v(outp)-v(outn))
+  wrdata cutoff_{$average}.txt gain
   meas ac mid max gain from=10e6 to=100e6
   let edge = mid/sqrt(2)
   meas ac f_low when gain=$&edge rise=1

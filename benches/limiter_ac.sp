@@ -41,5 +41,11 @@ let bw_mhz = f_3db/1e6
 echo "gain_db = $&gain_db"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+
+* DATASHEET CURVES
+let transimpedance = abs(v(xdut.tia_out))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt transimpedance gain
 .endc
 .end

@@ -34,6 +34,10 @@ iideal 0 rideal dc 0 ac 1
 set num_threads=1
 op
 noise v(outp,outn) iph dec 40 1e6 875e6
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata input_noise.txt inoise_spectrum
 setplot noise2
 let in_rms_ua = inoise_total*1e6
 let out_rms_mv = onoise_total*1e3

@@ -27,6 +27,7 @@ rtmode tmode_src tmode 50
 * Icarus starts once in an ngspice process, so this deck runs one analysis.
 set num_threads=1
 save vdd outp outn tck trst_n tmode tpass tdone
+save v(xdut.hold) v(xdut.inj_en) v(xdut.inj_pos) v(xdut.inj_big) v(xdut.cmp)
 tran 50p 1.5u
 let half = v(vdd)[0] / 2
 let dout = v(outp) - v(outn)
@@ -80,5 +81,27 @@ echo "pass = $&pass"
 echo "cycles = $&cycles"
 echo "agree = $&agree"
 echo "margin_mv = $&margin_mv"
+
+* DATASHEET WAVEFORM
+* The run keeps about 32000 time points. They are resampled every 1 ns, which
+* keeps the file near 200 kB at every corner and sample.
+set transient = $curplot
+setplot new
+let time = vector(1501) * 1n
+setscale time
+let tck = interpolate({$transient}.v(tck))
+let tmode = interpolate({$transient}.v(tmode))
+let hold = interpolate({$transient}.v(xdut.hold))
+let inj_en = interpolate({$transient}.v(xdut.inj_en))
+let inj_pos = interpolate({$transient}.v(xdut.inj_pos))
+let inj_big = interpolate({$transient}.v(xdut.inj_big))
+let dout = interpolate({$transient}.dout)
+let cmp = interpolate({$transient}.v(xdut.cmp))
+let tpass = interpolate({$transient}.v(tpass))
+let tdone = interpolate({$transient}.v(tdone))
+set wr_singlescale
+set wr_vecnames
+set numdgt=4
+wrdata prodtest.txt tck tmode hold inj_en inj_pos inj_big dout cmp tpass tdone
 .endc
 .end

@@ -198,3 +198,32 @@ On the extracted core ``tia_loop`` printed 418 degrees at slow_cold.
   higher at 1 MHz, and the bench added 180 degrees to the phase at crossover
   as it stood.
 - Fix: the bench takes the principal value of the phase at crossover.
+
+Model bench: block fixtures driven by the receiver's AC
+-------------------------------------------------------
+
+The first model bench ran the receiver and every block fixture in one deck
+and one AC analysis. At tt the TIA's open-loop gain read 463, against 4.0 at
+slow in an earlier run with separate analyses.
+
+- Cause: the fixtures took their dark levels from the receiver's nodes through
+  behavioural sources, so the receiver's AC response (1 A of photocurrent)
+  reached their inputs as well.
+- Fix: the receiver runs alone (``benches/model/receiver.sp``), and its dark
+  levels reach the block fixtures as parameters (``levels.spice``). The TIA's
+  gain then read 4.16 at tt.
+
+Model bench: DC sweeps beside a whole receiver
+----------------------------------------------
+
+With two receivers among the fixtures, a DC sweep of 81 points took more than
+5 minutes at tt, where the same deck run by hand had taken 40 s.
+
+- Cause: sign-off runs ngspice with the kit's HSPICE compatibility
+  (``ngbehavior=hsa``). With it, every point of a sweep of that circuit
+  started gmin stepping.
+- Fix: no sweep runs with a whole receiver in the circuit. The large-signal
+  fixtures (the buffer, limiter and driver in a chain, the closed TIA, the
+  comparator) share one deck, and the DC loop's fixtures have their own,
+  because their nanoampere currents slowed every other sweep about fourfold.
+  The three decks take about a minute of ngspice at a corner.

@@ -17,6 +17,7 @@ module test_sequencer (
 
     // STEP BOUNDARIES
     localparam logic [5:0] HoldStart     = 6'd4;
+    localparam logic [5:0] InjectorOn    = 6'd4;  // a cycle ahead of the first step
     localparam logic [5:0] BigPosStart   = 6'd5;
     localparam logic [5:0] BigNegStart   = 6'd13;
     localparam logic [5:0] SmallPosStart = 6'd21;
@@ -69,6 +70,9 @@ module test_sequencer (
     assign mismatch   = sample_now && cmp != expected;
 
     // STATE AND OUTPUT REGISTERS
+    // The injector is enabled in the hold cycle, a cycle before its first
+    // step, and sinks 5 uA there. Charging its source gates kicks vbp for
+    // about 30 ns, which then settles before the first step begins.
     logic hold_q, inj_en_q, inj_pos_q, inj_big_q, cmp_en_q, pass_q, done_q;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -99,7 +103,7 @@ module test_sequencer (
             cycle     <= next_cycle;
             failed    <= failed || mismatch;
             hold_q    <= next_cycle >= HoldStart && next_cycle < LastCycle;
-            inj_en_q  <= next_cycle >= BigPosStart && next_cycle < LastCycle;
+            inj_en_q  <= next_cycle >= InjectorOn && next_cycle < LastCycle;
             inj_pos_q <= (next_cycle >= BigPosStart && next_cycle < BigNegStart)
                       || (next_cycle >= SmallPosStart && next_cycle < SmallNegStart);
             inj_big_q <= next_cycle >= BigPosStart && next_cycle < SmallPosStart;

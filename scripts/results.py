@@ -34,7 +34,10 @@ where it falls, and the second gives the extracted run at every corner. A row
 with mismatch samples gives its worst sample. Rows that no bench measured yet
 are listed with a dash and stand in the pending list. The operating-point
 bench reads the limiter's inner nets by their extracted names, so
-``mission_headroom`` has no schematic figure.
+``mission_headroom`` has no schematic figure, and the sequencer's bench and
+flow have no analog view, so they run in the extracted run alone. The model's
+rows come from the real-number model with the parameters of the blocks of
+each run.
 """
 
 

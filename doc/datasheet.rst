@@ -1,0 +1,157 @@
+Carlimo datasheet
+=================
+
+Carlimo is the optical receiver front end of a 1.25 Gb/s fibre link in
+SKY130, delivered as a hard macro. It takes 20 uA to 1 mA peak-to-peak of
+photodiode current at IN and drives a limited NRZ signal of about 300 mV
+peak-to-peak differential, back-terminated in 50 ohm, on OUTP and OUTN. A
+DC-cancellation loop removes the average photocurrent at IN, so the limited
+output keeps its duty cycle over the whole input range. A production-test
+mode, clocked by the wafer-probe tester at 50 MHz, checks the whole chain with
+no light: a sequencer freezes the loop, steps a current injector at IN and
+reads the driver output through a static comparator.
+
+The signal path is a shunt-feedback TIA with a matched dummy, a
+resistor-loaded buffer that makes the signal differential, four modified
+Cherry-Hooper limiter cells and a CML driver. The limiter and the DC loop are
+drawn and signed off as blocks; the other analog blocks are schematics with
+estimated wire loads, and the sequencer is routed through the stock OpenROAD
+flow on sky130_fd_sc_hd.
+
+Pins
+----
+
+============  =========  ====================================================================
+pin           direction  description
+============  =========  ====================================================================
+IN            input      photodiode anode; photocurrent flows into the pin
+OUTP, OUTN    output     CML data, 50 ohm back-terminated; OUTP is high while light is received
+IBIAS         input      50 uA reference current sourced into the pin
+TCK           input      tester clock, 50 MHz, idle in mission mode
+TRST_N        input      reset of the sequencer, asserted low asynchronously
+TMODE         input      test-mode request, static during a test; low in mission mode
+TPASS, TDONE  output     pass flag and end of the test sequence
+VDD, VSS      supply     one supply for the analog chain and the sequencer
+============  =========  ====================================================================
+
+Operating conditions
+--------------------
+
+======================================  ===================================  ======
+condition                               value                                unit
+======================================  ===================================  ======
+supply VDD - VSS                        1.71 to 1.89                         V
+junction temperature                    -40 to 85                            C
+reference current IBIAS                 50                                   uA
+data rate                               1.25                                 Gb/s
+input current, peak to peak             20 to 1000, 10 dB extinction ratio   uA
+photodiode                              0.5 pF with 20 ohm in series         
+output load                             100 ohm differential, 0.1 pF a side  
+tester clock TCK                        50                                   MHz
+======================================  ===================================  ======
+
+The corners are tt (1.80 V, 27 C), slow (ss, 1.71 V, 85 C, high R and C),
+slow_cold (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, -40 C, low R
+and C). The crossings are fast_high_rc (ff, 1.89 V, -40 C, high R and C),
+slow_low_rc (ss, 1.71 V, 85 C, low R and C) and fast_hot_low (ff, 1.71 V,
+85 C, low R and C).
+
+Electrical characteristics
+--------------------------
+
+Every transistor figure below is from the receiver with the limiter and the
+DC loop extracted from their layouts (capacitance only) and the other blocks
+as schematics with their estimated wire loads ("extracted core"). The model's
+figures are from the real-number model with the parameters of the same
+corner's block simulations. Jitter is deterministic jitter over one PRBS7
+period, since devices are silent in transient, and noise is an estimate from
+``.noise``. The Results document has every row at every corner and crossing,
+with the schematic run beside it.
+
+.. include:: datasheet_electrical.rst
+
+Production test
+---------------
+
+The tester holds TRST_N low, raises it, and then raises TMODE. The first TCK
+edge at which both are high starts the count, and the sequence below begins
+two edges later. TPASS and TDONE rise after the 40th edge from the start and
+stay high until TMODE falls.
+
+==========  ====  ========  =======================  ================================
+cycles      hold  inj_en    injector                 comparator read at the last edge
+==========  ====  ========  =======================  ================================
+0 to 3      0     0         off                      none, the comparator powers up
+4           1     1         -5 uA                    none, the loop is frozen
+5 to 12     1     1         +200 uA                  1
+13 to 20    1     1         -200 uA                  0
+21 to 28    1     1         +5 uA                    1
+29 to 36    1     1         -5 uA                    0
+37          0     0         off                      TPASS and TDONE rise
+==========  ====  ========  =======================  ================================
+
+The injector is enabled in the hold cycle, a cycle before its first step, so
+the kick on the bias line that its switch-on gives has settled before the
+first step begins. A 5 uA step gives about 0.3 V before limiting, so a dead
+stage or a lost hold reads as two equal values and clears TPASS.
+
+Real-number model
+-----------------
+
+The model (``model/``) is a SystemVerilog description of the whole macro with
+the same pins, for the chip's simulations. IN, OUTP, OUTN, IBIAS, VDD and VSS
+are ``real`` ports in amperes and volts, and the test pins are logic. Every
+analog state steps on a fixed 5 ps tick, and the sequencer is its own RTL.
+
+=====================  ===================================================================
+block                  equations
+=====================  ===================================================================
+TIA                    input node (C_PD + C_IN) and core amplifier (A0, one pole) closed by RF, output clipped
+buffer, limiter cells  a gain, a tanh limit and one pole each
+driver                 the same, with the output common mode below VDD
+DC loop                ripple filter, integrator of Gm over C_I with a tanh limit and hold, sink current tabulated against the control voltage
+injector               +-200 uA and +-5 uA at IN
+comparator             sign of OUTP - OUTN against its offset
+=====================  ===================================================================
+
+Its parameters come from block simulations at each corner (``model`` bench,
+``scripts/model_bench.py``), which the sign-off run repeats at every corner,
+and the committed set in ``model/carlimo_params.sv`` is the typical one
+(``make model-params``). The model is characterised at IBIAS = 50 uA and a
+supply of 1.71 V to 1.89 V only. It holds its dark state with IBIAS below
+half its value or the supply below 1 V, and then OUTP and OUTN sit at VDD. It
+has no noise, no supply rejection and no leakage on the held control node.
+
+Sequencer
+---------
+
+The sequencer is synthesised and routed by the stock OpenROAD flow on
+sky130_fd_sc_hd (``make seq-flow``) at TCK = 50 MHz, with the slow Liberty at
+1.60 V and -40 C and the fast one at 1.95 V and -40 C, and 5 % derates on
+cells and nets.
+
+Curves
+------
+
+.. image:: img/eye_min_tt.png
+.. image:: img/eye_max_tt.png
+.. image:: img/transimpedance.png
+.. image:: img/limiter_response.png
+.. image:: img/input_noise.png
+.. image:: img/dc_loop_cutoff.png
+.. image:: img/prodtest.png
+
+Layout
+------
+
+==========  ==========================  ===============================================
+block       size                        view
+==========  ==========================  ===============================================
+limiter     158 x 55 um (8744 um2)      Magic script, DRC and LVS clean, extracted
+DC loop     182 x 202 um (36636 um2)    Magic script, DRC and LVS clean, extracted
+sequencer   63.3 x 63.3 um die          OpenROAD flow, 18 flip-flops, routed with no violation
+==========  ==========================  ===============================================
+
+.. image:: img/layout_limiter.png
+.. image:: img/layout_dcloop.png
+.. image:: img/layout_sequencer.png

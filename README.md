@@ -60,12 +60,14 @@ The eyes are one PRBS7 period at tt from the CI run, folded on two bit intervals
 ![limiter layout](doc/img/layout_limiter.png)
 ![DC loop layout](doc/img/layout_dcloop.png)
 
-Not built yet, and listed in signoff/pending: the real-number model and its agreement row, the sequencer's Verilator bench and OpenROAD flow, and the two planted faults that belong to them. The receiver's run therefore ends in SIGNOFF OPEN, not SIGNOFF PASS; the crossings and the two drawn blocks end in SIGNOFF PASS.
+The real-number model (`model/`) takes its parameters from block simulations at each corner, and the `model` bench compares its small-signal gain from IN to the output with the transistors' at 30, 100 and 300 MHz. The sequencer is checked by a self-checking bench around the model in Icarus and Verilator (`make seq-bench`) and goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make seq-flow`). The datasheet under doc/ gives every figure with its minimum, typical and maximum over the corners and crossings.
+
+RESULTS_MODEL_PLACEHOLDER
 
 Known limits, which no row of the specification covers:
 
-- The DC loop slews at about 0.3 mV/us on C_I, so recovery from C_I at the supply rail takes about 6.5 ms at slow_cold (`dc_loop_recovery`), and acquisition after power-up is of the same order.
-- In traffic at 20 uApp the limited output changes the loop's input only through edge timing, so a duty-cycle error decays with a time constant of hundreds of microseconds (`make settling`, on the first cut's schematics).
+- The DC loop slews at about 0.2 mV/us on C_I, so recovery from C_I at the supply rail takes about 6.5 ms at slow_cold (`dc_loop_recovery`), and acquisition of 1 mApp traffic after power-up takes longer (below).
+- In traffic the limited output changes the loop's input only through edge timing. At 20 uApp a duty-cycle error decays with a time constant near 0.1 ms on the model (`make model-settling`), and the loop settles where the limited output's mean is zero, 50.0 %, which is 0.39 points below the PRBS7 pattern's own 50.39 %.
 - vbp sits 4 % low at slow_cold (pending list).
 
 ## Pins
@@ -90,12 +92,18 @@ make          # builds everything and runs the live-traffic bench at tt: eye and
 make test     # what CI runs: build, the script tests, signoff run on each configuration
 ```
 
-`make test` prints the pending list at its end. The build draws the limiter and the DC loop from their Magic scripts (`make layout`), and `make reduced` writes the extracted netlists that the receiver's benches simulate, in which each array of identical parallel units is one multiplied device. Longer runs stay outside CI: `make schematic-results` runs every bench on the schematics, `make results` turns it and the last `make test` into the Results document, `make plots` draws the eyes and the two layouts, `make optable` writes the operating-point tables at the four corners and three crossings, and `make settling` runs the duty-cycle settling on transistors (about an hour of one core).
+`make test` prints the pending list at its end. The build draws the limiter and the DC loop from their Magic scripts (`make layout`), and `make reduced` writes the extracted netlists that the receiver's benches simulate, in which each array of identical parallel units is one multiplied device. `make seq-bench` and `make seq-flow` run the sequencer's bench and its OpenROAD flow on their own. Longer runs stay outside CI:
+
+- `make schematic-results` runs every bench on the schematics, and `make results` turns it and the last `make test` into the Results document.
+- `make datasheet` writes the datasheet's electrical table from the last `make test`, and `make plots` draws its curves and the layouts.
+- `make model-params` renews the model's committed typical parameters, and `make model-settling` and `make model-acquisition` run the two long records on the model in Verilator (8 and about 40 minutes).
+- `make optable` writes the operating-point tables at the four corners and three crossings, and `make settling` runs the duty-cycle settling on transistors (about an hour of one core).
 
 ## Tools
 
 - `signoff`, the project's sign-off command, which judges every row of signoff/carlimo.toml and signoff/crossings.toml and signs off the drawn blocks with signoff/limiter.toml and signoff/dcloop.toml (DRC in KLayout and Magic, LVS in netgen, extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Python 3 with NumPy (and matplotlib for `make plots`).
+- ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Verilator, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Python 3 with NumPy (and matplotlib for `make plots`).
+- OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys and OpenROAD, for the sequencer.
 - The SKY130 kit (sky130A) under `PDK_ROOT`, with its sky130_fd_pr devices and sky130_fd_sc_hd cells.
 
 ## Layout of the repository
@@ -106,8 +114,10 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 | layout/ | Magic scripts that draw the limiter and the DC loop from the kit's generators |
 | spice/ | the receiver core and macro, the sequencer's d_cosim wrapper |
 | rtl/ | the test sequencer |
-| benches/ | ngspice decks, one per bench, and the sequencer's reset test |
-| scripts/ | PRBS stimulus, eye and jitter measurement, netlist reduction, operating-point and results tables, plots |
+| model/ | the real-number model of the macro and its typical parameters |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
+| benches/ | ngspice decks, one per bench, the model's block decks and testbench, the sequencer's reset test and bench, and the model records |
+| scripts/ | PRBS stimulus, eye and jitter measurement, netlist reduction, the model bench, operating-point, results and datasheet tables, plots |
 | tests/ | tests of the scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, operating points, results |
+| doc/ | datasheet, design review, design failures, operating points, results |
