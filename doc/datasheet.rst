@@ -126,9 +126,25 @@ Sequencer
 ---------
 
 The sequencer is synthesised and routed by the stock OpenROAD flow on
-sky130_fd_sc_hd (``make seq-flow``) at TCK = 50 MHz, with the slow Liberty at
-1.60 V and -40 C and the fast one at 1.95 V and -40 C, and 5 % derates on
-cells and nets.
+sky130_fd_sc_hd (``make seq-flow``) at TCK = 50 MHz, with 5 % derates on cells
+and nets. The kit has no Liberty at the macro's supply limits, so the slow
+corner takes the view at 1.60 V and -40 C with the maximum RC, and the fast
+corner the view at 1.95 V and -40 C with the minimum RC. The figures come
+from the CI run of commit e138c69.
+
+=================================  =====  =====  ====
+figure                             slow   fast   unit
+=================================  =====  =====  ====
+worst setup slack                  4.24   5.40   ns
+worst hold slack                   0.652  0.159  ns
+detailed-routing violations        0             
+=================================  =====  =====  ====
+
+The worst setup path runs from the raw TMODE pin through the output gating to
+TPASS and TDONE, within a bound of one period. Its self-checking bench around
+the model (``make seq-bench``) checks every output at every cycle, the reading
+edges, the flag against the driver output, mission mode, and restarts, in
+Icarus and Verilator with no failure.
 
 Curves
 ------

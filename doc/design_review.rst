@@ -211,5 +211,36 @@ lead-in, so the sink started 3 uA high, and then sent 60 periods of PRBS7 at
 
 The run shows the loop correcting in the right direction at the expected rate,
 not the full return to 50 %, which would take several milliseconds of
-transistor simulation. The real-number model is meant to carry that record and
-is not built yet.
+transistor simulation. The real-number model carries that record below.
+
+Records on the model
+--------------------
+
+Two records are too long for the transistor benches and run on the
+real-number model in Verilator, with the typical parameters of
+``model/carlimo_params.sv`` (block simulations at tt on the extracted limiter
+and DC loop). Both run the PRBS7 pattern at 1.25 Gb/s with 100 ps edges and a
+10 dB extinction ratio, in mission mode.
+
+``make model-settling`` repeats the transistor settling case for 2 ms: 20 uApp
+with the sink started 3 uA above the input average.
+
+- The duty cycle's error against the pattern went from -2.89 points in the
+  first period to -0.38 points, and an exponential fits it with a time
+  constant of 97 us (0.005 points rms off the fit).
+- It stays within 0.1 points of its final value from 316 us on. The final
+  value is 50.0 %, not the pattern's 50.39 %, because the loop settles where
+  the limited output's mean is zero, and PRBS7 has 64 ones in 127 bits.
+- At the end the sink draws 12.6 uA, the input's average, with ctl at
+  0.681 V.
+- Run time: 480 s of one core.
+
+For the same 3 uA the model's first period starts further off than the
+transistor run did (-2.89 against -1.68 points), so its duty cycle moves about
+1.7 times as far for each microampere of sink error, and its time constant is
+half the transistor estimate. The transistor run used the schematic netlists
+of commit 813a86e, before the integrator's copies and the drawn blocks
+changed, and was never carried to the end. The difference between the two
+has not been traced further.
+
+ACQUISITION_PLACEHOLDER

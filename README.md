@@ -17,7 +17,7 @@ A shunt-feedback TIA turns the photocurrent into a voltage, and a matched dummy 
 
 ## Results
 
-The limiter and the DC loop are drawn (Magic scripts under layout/) and signed off as blocks: DRC clean in KLayout and Magic, LVS-matched in netgen, and extracted with capacitance only. Every row of the specification runs on the receiver with those two blocks extracted and the others as schematics with their estimated wire loads. The table gives the worst figure over the corners, with its corner, from two runs of commit edffe9d: the CI run on a clean clone (extracted) and `make schematic-results` (every block on its schematic). The Results document under doc/ has every row at every corner and crossing.
+The limiter and the DC loop are drawn (Magic scripts under layout/) and signed off as blocks: DRC clean in KLayout and Magic, LVS-matched in netgen, and extracted with capacitance only. Every row of the specification runs on the receiver with those two blocks extracted and the others as schematics with their estimated wire loads. The table gives the worst figure over the corners, with its corner, from two runs of commit e138c69: the CI run on a clean clone (extracted), which ended in SIGNOFF PASS for all four configurations, and `make schematic-results` (every block on its schematic). The Results document under doc/ has every row at every corner and crossing, and the datasheet has each figure's minimum, typical and maximum.
 
 | figure | limit | schematic | extracted |
 |---|---|---|---|
@@ -41,6 +41,13 @@ The limiter and the DC loop are drawn (Magic scripts under layout/) and signed o
 | DC-loop gain above 30 MHz (project row) | at most 0.1 | 0.003, slow | 0.064, slow_cold |
 | smallest saturation headroom, dark (project row) | at least 50 mV | not run | 146 mV, slow |
 | sequencer reset: unknown outputs | 0 | 0, Icarus | 0, Icarus |
+| model against the transistors, 30 to 300 MHz | at most 1 dB | 0.29 dB, slow_cold | 0.42 dB, slow |
+| model eye at 1.25 Gb/s (project row) | at least 200 mV | 274 mV, fast | 274 mV, fast |
+| model jitter at 2.5 Gb/s | at most 0.3 UI (stretch) | 0.024 UI, slow | 0.021 UI, slow |
+| sequencer bench around the model, Icarus and Verilator | 0 failures | - | 0 |
+| sequencer routed: setup and hold slack, slow corner | at least 0 ns | - | 4.24 ns and 0.65 ns |
+| sequencer routed: setup and hold slack, fast corner | at least 0 ns | - | 5.40 ns and 0.16 ns |
+| sequencer routed: detailed-routing violations | 0 | - | 0 |
 | DC-loop phase margin at ff, high R and C, -40 C | at least 45 deg | 50 deg, fast_high_rc | 49 deg, fast_high_rc |
 | limiter gain over the three crossings | at least 30 dB | 35.6 dB, fast_hot_low | 36.8 dB, fast_hot_low |
 | eye at 20 uApp, ss, low R and C, 85 C | at least 200 mV | 251 mV, slow_low_rc | 251 mV, slow_low_rc |
@@ -62,7 +69,14 @@ The eyes are one PRBS7 period at tt from the CI run, folded on two bit intervals
 
 The real-number model (`model/`) takes its parameters from block simulations at each corner, and the `model` bench compares its small-signal gain from IN to the output with the transistors' at 30, 100 and 300 MHz. The sequencer is checked by a self-checking bench around the model in Icarus and Verilator (`make seq-bench`) and goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make seq-flow`). The datasheet under doc/ gives every figure with its minimum, typical and maximum over the corners and crossings.
 
-RESULTS_MODEL_PLACEHOLDER
+| planted fault | configuration | caught by, in the CI run |
+|---|---|---|
+| DC loop's sense inputs swapped at the receiver top | carlimo | output_offset_systematic, 137 to 157 mV |
+| driver's output tail at half its size | carlimo | model_eye, 139 to 161 mV |
+| verdict read a cycle early in the sequencer | carlimo | sequencer_bench, 20 failures |
+| one finger of each limiter pair drawn onto the other drain | limiter | LVS |
+
+The CI run took 1817 s (30.3 min) on 8 cores, with a one-core model record running beside it.
 
 Known limits, which no row of the specification covers:
 
@@ -96,7 +110,7 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 
 - `make schematic-results` runs every bench on the schematics, and `make results` turns it and the last `make test` into the Results document.
 - `make datasheet` writes the datasheet's electrical table from the last `make test`, and `make plots` draws its curves and the layouts.
-- `make model-params` renews the model's committed typical parameters, and `make model-settling` and `make model-acquisition` run the two long records on the model in Verilator (8 and about 40 minutes).
+- `make model-params` renews the model's committed typical parameters, and `make model-settling` and `make model-acquisition` run the two long records on the model in Verilator (about 10 minutes and 1.5 hours of one core).
 - `make optable` writes the operating-point tables at the four corners and three crossings, and `make settling` runs the duty-cycle settling on transistors (about an hour of one core).
 
 ## Tools
