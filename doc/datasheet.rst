@@ -70,6 +70,19 @@ with the schematic run beside it.
 
 .. include:: datasheet_electrical.rst
 
+Start-up and settling
+---------------------
+
+The DC loop's integrator slews at about 0.2 mV/us, so the loop needs
+milliseconds to take a new average. On the model at tt, with C_I discharged
+at power-up, 1 mApp traffic holds OUTP high until the sink reaches the zero
+level's current: the eye opens after 4.2 ms, and the duty cycle comes within
+1 point of the pattern's after 10.4 ms (``make model-acquisition``). At
+20 uApp a duty-cycle error decays with a time constant of 97 us
+(``make model-settling``), and the loop settles at 50.0 %, where the limited
+output's mean is zero. On transistors, recovery from C_I at the supply rail
+takes about 6.5 ms at slow_cold (``dc_loop_recovery``).
+
 Production test
 ---------------
 

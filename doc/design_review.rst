@@ -243,4 +243,25 @@ of commit 813a86e, before the integrator's copies and the drawn blocks
 changed, and was never carried to the end. The difference between the two
 has not been traced further.
 
-ACQUISITION_PLACEHOLDER
+``make model-acquisition`` starts from power-up with C_I discharged (ctl at
+0 V) and no light, and sends 1 mApp traffic from 20 us on.
+
+- Until the sink reaches the zero level's current (111 uA), the input never
+  falls below the slicing level and OUTP stays high. ctl slews at 0.19 mV/us
+  (the integrator's 5.1 nA into 26.7 pF), and the net sink current turns
+  positive, past the pedestal, near 3.5 ms.
+- The output starts toggling at 4.13 ms, and the eye is within 5 % of its
+  final 293 mV from 4.17 ms on.
+- The duty cycle then starts about 17 points high and comes within 1 point of the
+  pattern's at 10.44 ms, with ctl at 1.136 V and the sink at 542 uA of the
+  615 uA average.
+- From there it approaches its final value with a time constant of a few
+  milliseconds. The edges at 1 mApp are 50 times as steep as at 20 uApp, so
+  each microampere of sink error moves the duty cycle 50 times less, and the
+  loop's correction is slower by the same factor.
+- Run time: about 1.5 hours of one core for 20.3 ms of traffic.
+
+Neither record is a row of the specification. A link partner that needs lock
+within a millisecond of power-up would need a faster start-up of the loop
+(a larger integrator current while the output does not toggle), which this
+design does not have.
