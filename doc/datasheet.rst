@@ -103,6 +103,12 @@ cycles      hold  inj_en    injector                 comparator read at the last
 37          0     0         off                      TPASS and TDONE rise
 ==========  ====  ========  =======================  ================================
 
+The DC loop must be at its dark level before the test starts. After
+power-up, with C_I discharged, the pedestal's 40 uA flows into IN until ctl
+has slewed there (about 3.5 ms at tt on the model), and a test started
+earlier reads the -5 uA step high and fails. The record ran at tt only, so
+the tester's wait after power-up should keep a margin over 3.5 ms.
+
 The injector is enabled in the hold cycle, a cycle before its first step, so
 the kick on the bias line that its switch-on gives has settled before the
 first step begins. A 5 uA step gives about 0.3 V before limiting, so a dead

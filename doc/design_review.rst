@@ -231,8 +231,8 @@ with the sink started 3 uA above the input average.
 - It stays within 0.1 points of its final value from 316 us on. The final
   value is 50.0 %, not the pattern's 50.39 %, because the loop settles where
   the limited output's mean is zero, and PRBS7 has 64 ones in 127 bits.
-- At the end the sink draws 12.6 uA, the input's average, with ctl at
-  0.681 V.
+- At the end the sink draws 12.64 uA with ctl at 0.681 V, 0.34 uA above the
+  input's 12.30 uA average. That excess is what holds the output at 50.0 %.
 - Run time: 480 s of one core.
 
 For the same 3 uA the model's first period starts further off than the
@@ -255,11 +255,20 @@ has not been traced further.
 - The duty cycle then starts about 17 points high and comes within 1 point of the
   pattern's at 10.44 ms, with ctl at 1.136 V and the sink at 542 uA of the
   615 uA average.
-- From there it approaches its final value with a time constant of a few
-  milliseconds. The edges at 1 mApp are 50 times as steep as at 20 uApp, so
-  each microampere of sink error moves the duty cycle 50 times less, and the
-  loop's correction is slower by the same factor.
+- From an error of 5 points on, it decays with a time constant of 3.3 ms
+  toward -0.15 points. At 20.3 ms it reads -0.17 points, with the sink at
+  623 uA and ctl at 1.220 V.
+- The time constant is 34 times the one at 20 uApp. The edges at 1 mApp are
+  50 times as steep, so each microampere of sink error moves the duty cycle
+  that much less.
 - Run time: about 1.5 hours of one core for 20.3 ms of traffic.
+
+The same start-up bears on the production test. With ctl at 0 V the
+pedestal's 40 uA flows into IN, and a test started then reads the -5 uA step
+high and fails (the sequencer bench on the model, 14 failures in Verilator).
+The tester must wait for the loop to reach its dark level after power-up,
+about 3.5 ms at tt on the model, before it raises TMODE. The production-test
+benches start from the dark operating point.
 
 Neither record is a row of the specification. A link partner that needs lock
 within a millisecond of power-up would need a faster start-up of the loop

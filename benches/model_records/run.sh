@@ -5,11 +5,11 @@ set -euo pipefail
 # Periods of PRBS7 are counted in 127 bits of 800 ps (101.6 ns).
 case ${1:-} in
     settling)
-        # 20 uApp, the DC loop started 3 uA above the input average
+        # 20 uApp for 2 ms, the DC loop started 3 uA above the input average
         options=(+ipp=20e-6 +start_offset=3e-6 +periods=20000)
         dark_periods=0 ;;
     acquisition)
-        # C_I discharged and no light for 20 us, then 1 mApp
+        # C_I discharged and no light for 20 us, then 1 mApp to 20.3 ms
         dark_periods=197
         options=(+ipp=1e-3 +at_control=1 +start_control=0 +dark_periods=$dark_periods +periods=199803) ;;
     *)
@@ -26,6 +26,7 @@ for tool in verilator python3; do
     command -v "$tool" >/dev/null || { echo "model_records: $tool not found" >&2; exit 1; }
 done
 
+# SOURCES IN COMPILE ORDER
 sources=(model/carlimo_params.sv)
 for file in model/*.sv; do
     [ "$file" = model/carlimo_params.sv ] || sources+=("$file")
