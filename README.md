@@ -82,6 +82,7 @@ Known limits, which no row of the specification covers:
 
 - The DC loop slews at about 0.2 mV/us on C_I, so recovery from C_I at the supply rail takes about 6.5 ms at slow_cold (`dc_loop_recovery`). After power-up with C_I discharged, 1 mApp traffic opens the eye after 4.2 ms and brings the duty cycle within 1 point of the pattern's after 10.4 ms (`make model-acquisition`, model at tt).
 - In traffic the limited output changes the loop's input only through edge timing. At 20 uApp a duty-cycle error decays with a time constant near 0.1 ms on the model (`make model-settling`), and the loop settles where the limited output's mean is zero, 50.0 %, which is 0.39 points below the PRBS7 pattern's own 50.39 %.
+- The production test must start with the DC loop at its dark level. Right after power-up the pedestal's 40 uA flows into IN, and on the model a test started then fails its -5 uA step, so the tester waits for the loop (about 3.5 ms at tt) before it raises TMODE.
 - vbp sits 4 % low at slow_cold (pending list).
 
 ## Pins
