@@ -233,7 +233,7 @@ with the sink started 3 uA above the input average.
   the limited output's mean is zero, and PRBS7 has 64 ones in 127 bits.
 - At the end the sink draws 12.64 uA with ctl at 0.681 V, 0.34 uA above the
   input's 12.30 uA average. That excess is what holds the output at 50.0 %.
-- Run time: 480 s of one core.
+- Run time: 480 to 590 s of one core.
 
 For the same 3 uA the model's first period starts further off than the
 transistor run did (-2.89 against -1.68 points), so its duty cycle moves about
