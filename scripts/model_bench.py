@@ -15,7 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECEIVER_DECK = os.path.join(ROOT, "benches", "model", "receiver.sp")
 BLOCK_DECKS = [os.path.join(ROOT, "benches", "model", name) for name in ("blocks.sp", "dcloop.sp")]
 TESTBENCH = os.path.join(ROOT, "benches", "model", "tb_model.sv")
-MODEL_BLOCKS = ["tia_model", "gain_stage_model", "dcloop_model", "injector_model", "comparator_model", "carlimo"]
+MODEL_FOLDER = os.path.join(ROOT, "model")
+COMMITTED_PACKAGE = "carlimo_params.sv"
 SEQUENCER = os.path.join(ROOT, "rtl", "test_sequencer.sv")
 
 # SMALL-SIGNAL COMPARISON
@@ -27,7 +28,6 @@ TONE_PERIODS = 12                   # the first two are left to settle
 REFERENCE_HZ = 10e6                 # where each block's mid-band gain is read
 
 PHOTODIODE_C = 0.5e-12
-IBIAS = 50e-6
 
 # EYES
 # The model runs the live-traffic stimulus of the transistor benches, and at
@@ -287,7 +287,9 @@ def run(command, folder, log_name):
 
 
 def compile_model(folder, package):
-    sources = [package] + [os.path.join(ROOT, "model", name + ".sv") for name in MODEL_BLOCKS]
+    """The corner's package, then every other model file, as the sequencer bench compiles them."""
+    blocks = sorted(name for name in os.listdir(MODEL_FOLDER) if name.endswith(".sv") and name != COMMITTED_PACKAGE)
+    sources = [package] + [os.path.join(MODEL_FOLDER, name) for name in blocks]
     sources += [SEQUENCER, TESTBENCH]
     run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp", "-s", "tb_model"] + sources, folder, "iverilog.log")
 
@@ -332,13 +334,18 @@ def largest_error_db(model, transistors):
     return max(abs(20 * math.log10(abs(m) / abs(t))) for m, t in zip(model, transistors))
 
 
-def model_eye(folder, vdd, ipp_ua, time_scale):
-    """Eye (mV) and peak-to-peak jitter (UI) of the model, the bit rate 1.25 Gb/s over time_scale."""
-    ipp = ipp_ua * 1e-6
+def write_stimulus(folder, ipp_ua):
+    """The live-traffic photocurrent as time and current pairs for the model's testbench."""
     stimulus = f"stimulus_{ipp_ua:.0f}ua.txt"
     with open(os.path.join(folder, stimulus), "w") as handle:
-        for t, current in prbs.pwl_points(ipp):
+        for t, current in prbs.pwl_points(ipp_ua * 1e-6):
             handle.write(f"{t:.9e} {current:.9e}\n")
+    return stimulus
+
+
+def model_eye(folder, vdd, ipp_ua, stimulus, time_scale):
+    """Eye (mV) and peak-to-peak jitter (UI) of the model, the bit rate 1.25 Gb/s over time_scale."""
+    ipp = ipp_ua * 1e-6
     time, diff = simulate(folder, f"eye_{ipp_ua:.0f}ua_{1.25 / time_scale:.2f}g", {
         "stimulus": stimulus, "time_scale": time_scale, "average": prbs.average(ipp), "vdd": vdd,
         "stop_ns": eye.WINDOW_END * time_scale * 1e9 + 2, "write_ps": 5})
@@ -378,8 +385,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Parameters of the real-number model from block simulations at one corner, "
                     "and the model's gain against the transistors'.")
-    parser.add_argument("--package", help="also copy the parameter package to this file")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     try:
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
@@ -405,8 +411,6 @@ def main(argv=None):
         package = os.path.join(folder, "carlimo_params.sv")
         with open(package, "w") as handle:
             handle.write(package_text(p, corner))
-        if args.package:
-            shutil.copyfile(package, args.package)
 
         compile_model(folder, package)
         model_gains = []
@@ -415,8 +419,10 @@ def main(argv=None):
             print(f"model_bench: {tone / 1e6:.0f} MHz transistors {20 * math.log10(abs(transistor)):.2f} dBohm,"
                   f" model {20 * math.log10(abs(model_gains[-1])):.2f} dBohm", file=sys.stderr)
         error = largest_error_db(model_gains, reference)
-        eyes = [model_eye(folder, p["DclVdd"], ipp, 1.0) for ipp in EYE_INPUTS_UA]
-        fast_eyes = [model_eye(folder, p["DclVdd"], ipp, FAST_TIME_SCALE) for ipp in EYE_INPUTS_UA]
+        stimuli = [write_stimulus(folder, ipp) for ipp in EYE_INPUTS_UA]
+        eyes = [model_eye(folder, p["DclVdd"], ipp, stimulus, 1.0) for ipp, stimulus in zip(EYE_INPUTS_UA, stimuli)]
+        fast_eyes = [model_eye(folder, p["DclVdd"], ipp, stimulus, FAST_TIME_SCALE)
+                     for ipp, stimulus in zip(EYE_INPUTS_UA, stimuli)]
     except BenchError as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
