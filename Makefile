@@ -11,6 +11,7 @@ STIMULI := build/stimuli/prbs_min.sp build/stimuli/prbs_max.sp
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+SCHEMATIC_FIGURES := doc/img/schematic_cherry_hooper.png
 
 .PHONY: all traffic build netlists layout reduced rtl stimuli test test-scripts seq-reset seq-bench seq-flow model-params model-settling model-acquisition optable settling results datasheet schematic-results plots clean
 all: traffic
@@ -158,7 +159,7 @@ schematic-results: build
 # From the waveforms and curves that the last make test left in build/signoff
 # and the sequencer's routed GDS in build/flow; needs matplotlib, which CI
 # does not install.
-plots: layout
+plots: layout $(SCHEMATIC_FIGURES)
 	@mkdir -p doc/img
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/limiter.gds --output doc/img/layout_limiter.png
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/dcloop.gds --output doc/img/layout_dcloop.png
@@ -170,3 +171,12 @@ plots: layout
 	python3 scripts/plot_curves.py noise build/signoff/carlimo/spec/noise --view "extracted limiter and DC loop" --output doc/img/input_noise.png
 	python3 scripts/plot_curves.py cutoff build/signoff/carlimo/spec/cutoff --view "extracted limiter and DC loop" --output doc/img/dc_loop_cutoff.png
 	python3 scripts/plot_curves.py prodtest build/signoff/carlimo/spec/prodtest --view "extracted limiter and DC loop, RTL sequencer" --output doc/img/prodtest.png
+
+# SCHEMATIC FIGURES
+# xschem writes SVG without a display. rsvg-convert (librsvg2-bin) renders it
+# and ImageMagick trims the empty margin.
+doc/img/schematic_%.png: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem $(@D)
+	xschem -q -x --rcfile xschem/xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile $(abspath build/xschem/$*.svg) $< </dev/null >build/xschem/$*.svg.log 2>&1
+	@test -s build/xschem/$*.svg || { cat build/xschem/$*.svg.log; exit 1; }
+	rsvg-convert -b white -z 1.5 build/xschem/$*.svg | magick - -trim +repage -bordercolor white -border 16 $@

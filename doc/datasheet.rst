@@ -18,6 +18,13 @@ drawn and signed off as blocks; the other analog blocks are schematics with
 estimated wire loads, and the sequencer is routed through the stock OpenROAD
 flow on sky130_fd_sc_hd.
 
+.. image:: img/schematic_cherry_hooper.png
+
+Each limiter cell is a modified Cherry-Hooper stage, shown above as drawn in
+its xschem schematic. REA and REB take two thirds of the input pair's
+current, so the feedback resistors RFA and RFB carry little DC and the second
+pair keeps its tail headroom.
+
 Pins
 ----
 

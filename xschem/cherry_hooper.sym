@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
-T {@symname} -60 125 0 0 0.3 0.3 {}
+P 4 5 -80 -20 80 -20 80 80 -80 80 -80 -20 {}
+T {@symname} -60 85 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in}
 L 7 -100 0 -80 0 {}
@@ -31,9 +31,9 @@ T {fbn} 75 54 0 1 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=in}
 L 7 -100 40 -80 40 {}
 T {vbn} -75 34 0 0 0.2 0.2 {}
-B 5 97.5 77.5 102.5 82.5 {name=vdd dir=inout}
-L 7 100 80 80 80 {}
-T {vdd} 75 74 0 1 0.2 0.2 {}
-B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
-L 7 100 100 80 100 {}
-T {vss} 75 94 0 1 0.2 0.2 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+L 7 0 -40 0 -20 {}
+T {vdd} -9 -16 0 0 0.2 0.2 {}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+L 7 0 100 0 80 {}
+T {vss} -9 64 0 0 0.2 0.2 {}

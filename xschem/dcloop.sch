@@ -4,180 +4,264 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 0 0 0 {name=p1 lab=lp}
-C {ipin.sym} -300 30 0 0 {name=p2 lab=ln}
-C {iopin.sym} -300 60 0 0 {name=p3 lab=sink}
-C {iopin.sym} -300 90 0 0 {name=p4 lab=sink_dummy}
-C {ipin.sym} -300 120 0 0 {name=p5 lab=hold}
-C {ipin.sym} -300 150 0 0 {name=p6 lab=vbn}
-C {ipin.sym} -300 180 0 0 {name=p7 lab=vbp}
-C {iopin.sym} -300 210 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -300 240 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RFA W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -30 0 0 {name=l1 sig_type=std_logic lab=lp}
-C {lab_pin.sym} 200 30 0 0 {name=l2 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {92 kohm, with CF a pole near 4.3 MHz} 140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=RFB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 -30 0 0 {name=l4 sig_type=std_logic lab=ln}
-C {lab_pin.sym} 520 30 0 0 {name=l5 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {matched to RFA} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 -30 0 0 {name=l7 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 840 30 0 0 {name=l8 sig_type=std_logic lab=fn}
-T {0.2 pF differential} 780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 0 0 0 {name=MA L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -30 0 0 {name=l9 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1140 0 0 0 {name=l10 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1180 30 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1180 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {weak inversion, 80 um2 for about 1 mV sigma} 1100 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=MB L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l13 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1460 0 0 0 {name=l14 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1500 30 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1500 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {matched to MA} 1420 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MT L=0.9 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {about 1.3 uA for the pair} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=MPA L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l21 sig_type=std_logic lab=da}
-C {lab_pin.sym} 180 240 0 0 {name=l22 sig_type=std_logic lab=da}
-C {lab_pin.sym} 220 210 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 240 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {lvt keeps MA saturated at slow_cold} 140 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 240 0 0 {name=MPB L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 270 0 0 {name=l25 sig_type=std_logic lab=db}
-C {lab_pin.sym} 500 240 0 0 {name=l26 sig_type=std_logic lab=db}
-C {lab_pin.sym} 540 210 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 240 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {matched to MPA} 460 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 240 0 0 {name=MOA1 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 270 0 0 {name=l29 sig_type=std_logic lab=out}
-C {lab_pin.sym} 820 240 0 0 {name=l30 sig_type=std_logic lab=da}
-C {lab_pin.sym} 860 210 0 0 {name=l31 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 860 240 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {two in series, a 1:300 copy, 13.4 um2 a device: offset against the pole at their midpoint} 780 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 240 0 0 {name=MOA2 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 270 0 0 {name=l33 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 1140 240 0 0 {name=l34 sig_type=std_logic lab=da}
-C {lab_pin.sym} 1180 210 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 240 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {second half of the copy} 1100 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 240 0 0 {name=MOB1 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1500 270 0 0 {name=l37 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1460 240 0 0 {name=l38 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1500 210 0 0 {name=l39 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1500 240 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {matched to MOA1} 1420 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 240 0 0 {name=MOB2 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 0 {name=l41 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1780 240 0 0 {name=l42 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1820 210 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 240 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {matched to MOA2} 1740 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 480 0 0 {name=MND L=16 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 450 0 0 {name=l45 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 180 480 0 0 {name=l46 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 220 510 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 480 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {128 um2, its slow pole sits below every crossover} 140 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 480 0 0 {name=MNOC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 450 0 0 {name=l49 sig_type=std_logic lab=out}
-C {lab_pin.sym} 500 480 0 0 {name=l50 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 540 510 0 0 {name=l51 sig_type=std_logic lab=nod}
-C {lab_pin.sym} 540 480 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {cascode holds MNO near MND's drain voltage over the whole sink range} 460 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 480 0 0 {name=MNO L=16 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 450 0 0 {name=l53 sig_type=std_logic lab=nod}
-C {lab_pin.sym} 820 480 0 0 {name=l54 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 860 510 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 480 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {matched to MND} 780 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 480 0 0 {name=MHP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 510 0 0 {name=l57 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1140 480 0 0 {name=l58 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1180 450 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 480 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {hold inverter} 1100 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 480 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 450 0 0 {name=l61 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1460 480 0 0 {name=l62 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1500 510 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1500 480 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {hold inverter} 1420 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=MSN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 450 0 0 {name=l65 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1780 480 0 0 {name=l66 sig_type=std_logic lab=holdb}
-C {lab_pin.sym} 1820 510 0 0 {name=l67 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 1820 480 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {minimum size, injects a few fC into C_I} 1740 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=MSP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 750 0 0 {name=l69 sig_type=std_logic lab=out}
-C {lab_pin.sym} 180 720 0 0 {name=l70 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 220 690 0 0 {name=l71 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 220 720 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {complementary half cancels part of the charge} 140 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=CI model=cap_mim_m3_1 W=28 L=28 MF=16 spiceprefix=X}
-C {lab_pin.sym} 520 690 0 0 {name=l73 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 520 750 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {25 pF integrating capacitor} 460 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 720 0 0 {name=MS L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 690 0 0 {name=l75 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 820 720 0 0 {name=l76 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 860 750 0 0 {name=l77 sig_type=std_logic lab=degen}
-C {lab_pin.sym} 860 720 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {0.65 mA at 0.35 V drain to source} 780 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1160 720 0 0 {name=RD W=5.73 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1160 690 0 0 {name=l79 sig_type=std_logic lab=degen}
-C {lab_pin.sym} 1160 750 0 0 {name=l80 sig_type=std_logic lab=limit}
-C {lab_pin.sym} 1140 720 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {230 ohm flattens the sink gm at high current} 1100 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 720 0 0 {name=RLF W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 690 0 0 {name=l82 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1480 750 0 0 {name=l83 sig_type=std_logic lab=vbn_quiet}
-C {lab_pin.sym} 1460 720 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {100 kohm with CLF keeps tail kicks on vbn off the sink} 1420 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 720 0 0 {name=CLF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 690 0 0 {name=l85 sig_type=std_logic lab=vbn_quiet}
-C {lab_pin.sym} 1800 750 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {1 pF, a 1.6 MHz pole} 1740 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=MLIM L=0.5 W=2 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 930 0 0 {name=l87 sig_type=std_logic lab=limit}
-C {lab_pin.sym} 180 960 0 0 {name=l88 sig_type=std_logic lab=vbn_quiet}
-C {lab_pin.sym} 220 990 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 960 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {caps the sink near 0.78 mA, below M1's current} 140 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 960 0 0 {name=RPF W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 930 0 0 {name=l91 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 520 990 0 0 {name=l92 sig_type=std_logic lab=vbp_quiet}
-C {lab_pin.sym} 500 960 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {100 kohm with CPF keeps vbp ripple off the pedestal} 460 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 960 0 0 {name=CPF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 930 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 990 0 0 {name=l95 sig_type=std_logic lab=vbp_quiet}
-T {1 pF, a 1.6 MHz pole} 780 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 960 0 0 {name=MPED L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 990 0 0 {name=l96 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 1140 960 0 0 {name=l97 sig_type=std_logic lab=vbp_quiet}
-C {lab_pin.sym} 1180 930 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 960 0 0 {name=l99 sig_type=std_logic lab=vdd}
-T {40 uA pedestal, four p-units} 1100 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 960 0 0 {name=MSR L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1500 930 0 0 {name=l100 sig_type=std_logic lab=sink_dummy}
-C {lab_pin.sym} 1460 960 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1500 990 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1500 960 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {off copy of MS for the dummy} 1420 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 960 0 0 {name=MPEDR L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 990 0 0 {name=l104 sig_type=std_logic lab=sink_dummy}
-C {lab_pin.sym} 1780 960 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 930 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 960 0 0 {name=l107 sig_type=std_logic lab=vdd}
-T {off copy of MPED for the dummy} 1740 1010 0 0 0.2 0.2 {}
-T {The integrator output sits on C_I and the sink gate. Its mirrors let that node swing from about 0.3 V to VDD - 0.3 V.} -300 330 0 0 0.25 0.25 {}
+C {ipin.sym} -40 210 0 0 {name=p1 lab=lp}
+C {ipin.sym} -40 350 0 0 {name=p2 lab=ln}
+C {iopin.sym} 2800 200 0 0 {name=p3 lab=sink}
+C {iopin.sym} 2800 240 0 0 {name=p4 lab=sink_dummy}
+C {ipin.sym} -40 600 0 0 {name=p5 lab=hold}
+C {ipin.sym} -40 520 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -40 640 0 0 {name=p7 lab=vbp}
+C {iopin.sym} -40 0 2 0 {name=p8 lab=vdd}
+C {iopin.sym} -40 780 2 0 {name=p9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 60 240 0 0 {name=RFA W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 380 0 0 {name=RFB W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 370 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MA L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 1 {name=MB L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 530 520 0 0 {name=MT L=0.9 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 120 0 0 {name=MPA L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 120 0 1 {name=MPB L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 300 0 0 {name=MOA1 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 120 0 0 {name=MOA2 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 300 0 0 {name=MOB1 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 120 0 0 {name=MOB2 L=11.3 W=1.19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 1 {name=MND L=16 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 480 0 0 {name=MNOC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 660 0 0 {name=MNO L=16 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 120 0 0 {name=MHP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 360 2 1 {name=MSN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 360 0 1 {name=MSP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 360 0 0 {name=CI model=cap_mim_m3_1 W=28 L=28 MF=16 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 300 0 0 {name=MS L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2340 480 0 0 {name=RD W=5.73 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 600 0 0 {name=RLF W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 720 0 0 {name=CLF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 660 0 0 {name=MLIM L=0.5 W=2 nf=1 mult=80 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2100 180 2 1 {name=RPF W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 60 0 0 {name=CPF model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 120 0 0 {name=MPED L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 300 0 0 {name=MSR L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 120 0 0 {name=MPEDR L=0.5 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -40 210 60 210 {}
+N -40 350 60 350 {}
+N 60 270 60 300 {}
+N 60 300 240 300 {}
+N 240 300 240 340 {}
+N 60 410 60 440 {}
+N 60 440 240 440 {}
+N 240 400 240 440 {}
+N 240 300 380 300 {}
+N 420 150 420 190 {}
+N 420 190 420 230 {}
+N 420 230 420 270 {}
+N 380 120 360 120 {}
+N 360 120 360 190 {}
+N 360 190 420 190 {}
+N 680 150 680 190 {}
+N 680 190 680 270 {}
+N 720 120 740 120 {}
+N 740 120 740 190 {}
+N 740 190 680 190 {}
+N 420 90 420 0 {}
+N 680 90 680 0 {}
+N 420 120 420 90 {}
+N 680 120 680 90 {}
+N 420 300 490 300 {}
+N 680 300 610 300 {}
+N 420 330 420 380 {}
+N 420 380 550 380 {}
+N 680 330 680 380 {}
+N 680 380 550 380 {}
+N 550 380 550 490 {}
+N 550 550 550 780 {}
+N 550 520 550 550 {}
+N -40 520 510 520 {}
+N 240 440 760 440 {}
+N 760 440 760 300 {}
+N 760 300 720 300 {}
+N 740 120 820 120 {}
+N 820 120 840 120 {}
+N 820 120 820 300 {}
+N 820 300 840 300 {}
+N 880 90 880 0 {}
+N 880 120 880 90 {}
+N 880 150 880 270 {}
+N 880 300 950 300 {}
+N 880 330 880 580 {}
+N 880 580 880 630 {}
+N 880 690 880 780 {}
+N 880 660 880 690 {}
+N 1080 90 1080 0 {}
+N 1080 120 1080 90 {}
+N 1080 150 1080 270 {}
+N 1080 330 1080 390 {}
+N 1080 390 1080 450 {}
+N 1080 510 1080 630 {}
+N 1080 690 1080 780 {}
+N 1080 660 1080 690 {}
+N 1080 300 1150 300 {}
+N 1080 480 1150 480 {}
+N 1040 120 1020 120 {}
+N 1020 120 1020 230 {}
+N 1020 230 1020 300 {}
+N 1020 300 1040 300 {}
+N 420 230 1020 230 {}
+N 920 660 940 660 {}
+N 940 660 1040 660 {}
+N 940 660 940 580 {}
+N 940 580 880 580 {}
+N 1380 90 1380 0 {}
+N 1380 120 1380 90 {}
+N 1380 150 1380 210 {}
+N 1380 210 1380 270 {}
+N 1380 330 1380 780 {}
+N 1380 300 1380 330 {}
+N 1340 120 1320 120 {}
+N 1320 120 1320 210 {}
+N 1320 210 1320 300 {}
+N 1320 300 1340 300 {}
+N 1300 210 1320 210 {}
+N 1080 390 1580 390 {}
+N 1580 390 1820 390 {}
+N 1580 330 1580 300 {}
+N 1580 300 1820 300 {}
+N 1820 300 1820 330 {}
+N 1380 210 1520 210 {}
+N 1520 210 1520 360 {}
+N 1520 360 1540 360 {}
+N 1580 360 1630 360 {}
+N 1820 360 1770 360 {}
+N 1820 300 1980 300 {}
+N 1980 300 1980 330 {}
+N 1980 390 1980 780 {}
+N 2340 90 2340 0 {}
+N 2340 120 2340 90 {}
+N 2340 150 2340 200 {}
+N 2340 200 2340 270 {}
+N 2340 330 2340 450 {}
+N 2340 510 2340 630 {}
+N 2340 690 2340 780 {}
+N 2340 660 2340 690 {}
+N 2340 300 2410 300 {}
+N 1980 300 2300 300 {}
+N 2100 150 2100 120 {}
+N 2100 120 2180 120 {}
+N 2180 120 2300 120 {}
+N 2180 90 2180 120 {}
+N 2180 30 2180 0 {}
+N 2100 630 2100 660 {}
+N 2100 660 2220 660 {}
+N 2220 660 2300 660 {}
+N 2220 660 2220 690 {}
+N 2220 750 2220 780 {}
+N 2600 90 2600 0 {}
+N 2600 120 2600 90 {}
+N 2560 120 2540 120 {}
+N 2540 120 2540 0 {}
+N 2600 150 2600 240 {}
+N 2600 240 2600 270 {}
+N 2600 330 2600 360 {}
+N 2600 360 2600 780 {}
+N 2600 300 2600 330 {}
+N 2560 300 2540 300 {}
+N 2540 300 2540 360 {}
+N 2540 360 2600 360 {}
+N 2340 200 2800 200 {}
+N 2600 240 2800 240 {}
+N -40 0 420 0 {}
+N 420 0 680 0 {}
+N 680 0 880 0 {}
+N 880 0 1080 0 {}
+N 1080 0 1380 0 {}
+N 1380 0 2180 0 {}
+N 2180 0 2340 0 {}
+N 2340 0 2540 0 {}
+N 2540 0 2600 0 {}
+N -40 780 550 780 {}
+N 550 780 880 780 {}
+N 880 780 1080 780 {}
+N 1080 780 1380 780 {}
+N 1380 780 1980 780 {}
+N 1980 780 2220 780 {}
+N 2220 780 2340 780 {}
+N 2340 780 2600 780 {}
+C {lab_pin.sym} 40 240 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 380 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 490 300 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 610 300 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 950 300 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1150 300 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1150 480 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 480 0 0 {name=l8 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1300 210 0 0 {name=l9 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1860 360 0 1 {name=l10 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1630 360 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1770 360 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2410 300 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 480 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 210 0 0 {name=l15 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2080 180 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 570 0 0 {name=l17 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2080 600 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 240 300 0 0 {name=w19 sig_type=std_logic lab=fp}
+C {lab_wire.sym} 240 440 0 0 {name=w20 sig_type=std_logic lab=fn}
+C {lab_wire.sym} 420 170 0 0 {name=w21 sig_type=std_logic lab=da}
+C {lab_wire.sym} 680 210 0 0 {name=w22 sig_type=std_logic lab=db}
+C {lab_wire.sym} 480 380 0 0 {name=w23 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 880 200 0 0 {name=w24 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 880 480 0 0 {name=w25 sig_type=std_logic lab=nd}
+C {lab_wire.sym} 1080 200 0 0 {name=w26 sig_type=std_logic lab=pa}
+C {lab_wire.sym} 1080 390 0 0 {name=w27 sig_type=std_logic lab=out}
+C {lab_wire.sym} 1080 570 0 0 {name=w28 sig_type=std_logic lab=nod}
+C {lab_wire.sym} 1380 210 0 0 {name=w29 sig_type=std_logic lab=holdb}
+C {lab_wire.sym} 1920 300 0 0 {name=w30 sig_type=std_logic lab=ctl}
+C {lab_wire.sym} 2340 390 0 0 {name=w31 sig_type=std_logic lab=degen}
+C {lab_wire.sym} 2340 570 0 0 {name=w32 sig_type=std_logic lab=limit}
+C {lab_wire.sym} 2180 120 0 0 {name=w33 sig_type=std_logic lab=vbp_quiet}
+C {lab_wire.sym} 2220 660 0 0 {name=w34 sig_type=std_logic lab=vbn_quiet}
+T {92 kohm, with CF
+a pole near 4.3 MHz} 150 220 0 0 0.2 0.2 {}
+T {matched to RFA} 80 410 0 0 0.2 0.2 {}
+T {0.2 pF differential} 260 410 0 0 0.2 0.2 {}
+T {lvt keeps MA saturated
+at slow_cold} 430 160 0 0 0.2 0.2 {}
+T {matched to MPA} 670 160 0 1 0.2 0.2 {}
+T {weak inversion, 80 um2
+for about 1 mV sigma} 430 340 0 0 0.2 0.2 {}
+T {matched to MA} 670 340 0 1 0.2 0.2 {}
+T {about 1.3 uA for the pair} 560 560 0 0 0.2 0.2 {}
+T {matched to MOA2} 890 160 0 0 0.2 0.2 {}
+T {matched to MOA1} 890 340 0 0 0.2 0.2 {}
+T {128 um2, its slow pole
+sits below every crossover} 870 700 0 1 0.2 0.2 {}
+T {second half of the copy} 1090 160 0 0 0.2 0.2 {}
+T {two in series, a 1:300 copy,
+13.4 um2 a device: offset against
+the pole at their midpoint} 1090 340 0 0 0.2 0.2 {}
+T {cascode holds MNO near MND's
+drain voltage over the whole
+sink range} 1090 520 0 0 0.2 0.2 {}
+T {matched to MND} 1090 700 0 0 0.2 0.2 {}
+T {hold inverter} 1390 160 0 0 0.2 0.2 {}
+T {hold inverter} 1390 340 0 0 0.2 0.2 {}
+T {minimum size, injects
+a few fC into C_I} 1590 410 0 0 0.2 0.2 {}
+T {complementary half cancels
+part of the charge} 1810 250 0 1 0.2 0.2 {}
+T {25 pF integrating capacitor} 2000 400 0 0 0.2 0.2 {}
+T {40 uA pedestal, four p-units} 2350 160 0 0 0.2 0.2 {}
+T {0.65 mA at 0.35 V drain to source} 2350 340 0 0 0.2 0.2 {}
+T {230 ohm flattens the sink
+gm at high current} 2350 510 0 0 0.2 0.2 {}
+T {caps the sink near 0.78 mA,
+below M1's current} 2350 700 0 0 0.2 0.2 {}
+T {100 kohm with CPF keeps
+vbp ripple off the pedestal} 2020 230 0 0 0.2 0.2 {}
+T {1 pF, a 1.6 MHz pole} 2170 80 0 1 0.2 0.2 {}
+T {100 kohm with CLF keeps tail
+kicks on vbn off the sink} 2040 500 0 0 0.2 0.2 {}
+T {1 pF, a 1.6 MHz pole} 2210 740 0 1 0.2 0.2 {}
+T {off copy of MPED for the dummy} 2610 160 0 0 0.2 0.2 {}
+T {off copy of MS for the dummy} 2610 340 0 0 0.2 0.2 {}
+T {The integrator output sits on C_I and the sink gate. Its mirrors let that node swing from about 0.3 V to VDD - 0.3 V.} -40 840 0 0 0.25 0.25 {}

@@ -15,6 +15,10 @@ A shunt-feedback TIA turns the photocurrent into a voltage, and a matched dummy 
               |<-- injector <-- sequencer (TCK 50 MHz) <---------------+----------+
 ```
 
+![Cherry-Hooper limiter cell](doc/img/schematic_cherry_hooper.png)
+
+One limiter cell as drawn in xschem. REA and REB are the extra loads that take two thirds of the input pair's current, and RFA and RFB are the feedback resistors, which end on fbp and fbn so that the receiver top ties them to the cell's outputs and a loop-gain probe can open them.
+
 ## Results
 
 The limiter and the DC loop are drawn (Magic scripts under layout/) and signed off as blocks: DRC clean in KLayout and Magic, LVS-matched in netgen, and extracted with capacitance only. Every row of the specification runs on the receiver with those two blocks extracted and the others as schematics with their estimated wire loads. The table gives the worst figure over the corners, with its corner, from two runs of commit e138c69: the CI run on a clean clone (extracted), which ended in SIGNOFF PASS for all four configurations, and `make schematic-results` (every block on its schematic). The Results document under doc/ has every row at every corner and crossing, and the datasheet has each figure's minimum, typical and maximum.
@@ -117,7 +121,7 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 ## Tools
 
 - `signoff`, the project's sign-off command, which judges every row of signoff/carlimo.toml and signoff/crossings.toml and signs off the drawn blocks with signoff/limiter.toml and signoff/dcloop.toml (DRC in KLayout and Magic, LVS in netgen, extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Verilator, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Python 3 with NumPy (and matplotlib for `make plots`).
+- ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Verilator, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Python 3 with NumPy (and for `make plots` matplotlib, rsvg-convert from librsvg2-bin and ImageMagick, which render the schematic figures).
 - OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys and OpenROAD, for the sequencer.
 - The SKY130 kit (sky130A) under `PDK_ROOT`, with its sky130_fd_pr devices and sky130_fd_sc_hd cells.
 
