@@ -174,9 +174,11 @@ plots: layout $(SCHEMATIC_FIGURES)
 
 # SCHEMATIC FIGURES
 # xschem writes SVG without a display. rsvg-convert (librsvg2-bin) renders it
-# and ImageMagick trims the empty margin.
+# and ImageMagick trims the empty margin. xschem's exit status is not
+# reliable, so the SVG must be new to count.
 doc/img/schematic_%.png: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem $(@D)
+	@rm -f build/xschem/$*.svg
 	xschem -q -x --rcfile xschem/xschemrc --tcl 'set dark_colorscheme 0' --svg --plotfile $(abspath build/xschem/$*.svg) $< </dev/null >build/xschem/$*.svg.log 2>&1
 	@test -s build/xschem/$*.svg || { cat build/xschem/$*.svg.log; exit 1; }
 	rsvg-convert -b white -z 1.5 build/xschem/$*.svg | magick - -trim +repage -bordercolor white -border 16 $@

@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 P 4 5 -80 -20 80 -20 80 80 -80 80 -80 -20 {}
-T {@symname} -60 85 0 0 0.3 0.3 {}
+T {@symname} 10 85 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in}
 L 7 -100 0 -80 0 {}
