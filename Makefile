@@ -33,13 +33,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+# A cell's netlist carries its children's subcircuits.
+build/xschem/limiter.spice: xschem/cherry_hooper.sch xschem/cherry_hooper.sym
+build/xschem/tia_pair.spice: xschem/tia.sch xschem/tia.sym
+
 # LAYOUT
 # Each script draws its block from the kit's generators and writes the GDS in
 # the same Magic session. Magic returns 0 after a Tcl error, so the GDS must be
 # new to count.
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/lib/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.log 2>&1 </dev/null
@@ -154,6 +158,9 @@ schematic-results: build
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --schematic -j 8 --out build/signoff/crossings.schematic
 	signoff sim signoff/limiter.toml limiter_block --schematic -j 8 --out build/signoff/limiter.schematic
 	signoff sim signoff/dcloop.toml dcloop_block --schematic -j 8 --out build/signoff/dcloop.schematic
+	signoff sim signoff/tia_pair.toml tia_pair_block --schematic -j 8 --out build/signoff/tia_pair.schematic
+	signoff sim signoff/s2d.toml s2d_block --schematic -j 8 --out build/signoff/s2d.schematic
+	signoff sim signoff/cml_driver.toml cml_driver_block --schematic -j 8 --out build/signoff/cml_driver.schematic
 
 # DATASHEET PLOTS
 # From the waveforms and curves that the last make test left in build/signoff
@@ -161,16 +168,17 @@ schematic-results: build
 # does not install.
 plots: layout $(SCHEMATIC_FIGURES)
 	@mkdir -p doc/img
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/limiter.gds --output doc/img/layout_limiter.png
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/dcloop.gds --output doc/img/layout_dcloop.png
+	for block in $(LAYOUTS); do \
+	    $(PYTHON_EXE) scripts/plot_layout.py build/gds/$$block.gds --output doc/img/layout_$$block.png || exit 1; \
+	done
 	$(PYTHON_EXE) scripts/plot_layout.py build/flow/results/sky130hd/test_sequencer/base/6_final.gds --output doc/img/layout_sequencer.png
-	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_min/tt/prbs.txt --title "20 uApp, tt, extracted limiter and DC loop" --output doc/img/eye_min_tt.png
-	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_max/tt/prbs.txt --title "1 mApp, tt, extracted limiter and DC loop" --output doc/img/eye_max_tt.png
-	python3 scripts/plot_curves.py transimpedance build/signoff/carlimo/spec/limiter_ac --view "extracted limiter and DC loop" --output doc/img/transimpedance.png
-	python3 scripts/plot_curves.py limiter build/signoff/carlimo/spec/limiter_ac --view "extracted limiter and DC loop" --output doc/img/limiter_response.png
-	python3 scripts/plot_curves.py noise build/signoff/carlimo/spec/noise --view "extracted limiter and DC loop" --output doc/img/input_noise.png
-	python3 scripts/plot_curves.py cutoff build/signoff/carlimo/spec/cutoff --view "extracted limiter and DC loop" --output doc/img/dc_loop_cutoff.png
-	python3 scripts/plot_curves.py prodtest build/signoff/carlimo/spec/prodtest --view "extracted limiter and DC loop, RTL sequencer" --output doc/img/prodtest.png
+	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_min/tt/prbs.txt --title "20 uApp, tt, extracted signal path and DC loop" --output doc/img/eye_min_tt.png
+	python3 scripts/plot_eye.py build/signoff/carlimo/spec/prbs_max/tt/prbs.txt --title "1 mApp, tt, extracted signal path and DC loop" --output doc/img/eye_max_tt.png
+	python3 scripts/plot_curves.py transimpedance build/signoff/carlimo/spec/limiter_ac --view "extracted signal path and DC loop" --output doc/img/transimpedance.png
+	python3 scripts/plot_curves.py limiter build/signoff/carlimo/spec/limiter_ac --view "extracted signal path and DC loop" --output doc/img/limiter_response.png
+	python3 scripts/plot_curves.py noise build/signoff/carlimo/spec/noise --view "extracted signal path and DC loop" --output doc/img/input_noise.png
+	python3 scripts/plot_curves.py cutoff build/signoff/carlimo/spec/cutoff --view "extracted signal path and DC loop" --output doc/img/dc_loop_cutoff.png
+	python3 scripts/plot_curves.py prodtest build/signoff/carlimo/spec/prodtest --view "extracted signal path and DC loop, RTL sequencer" --output doc/img/prodtest.png
 
 # SCHEMATIC FIGURES
 # xschem writes SVG without a display. rsvg-convert (librsvg2-bin) renders it

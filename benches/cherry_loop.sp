@@ -9,10 +9,9 @@ iref 0 ibias 50u
 xbias ibias vdd vbn vbp vdd 0 bias
 
 * FRONT END
-xtia_a in_a in_a tia_a vbp vdd 0 tia
-xtia_b in_b in_b tia_b vbp vdd 0 tia
+* The main TIA's input carries a 0.5 pF MIM, as the pair's dummy does.
+xtia in_a in_a tia_a in_b tia_b vbp vdd 0 tia_pair
 xcin_a in_a 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
-xcin_b in_b 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 xs2d tia_b tia_a s2d_p s2d_n vdd 0 s2d
 
 * LIMITER WITH OPEN FEEDBACK PINS

@@ -21,47 +21,27 @@ cloadp outp 0 0.1p
 cloadn outn 0 0.1p
 
 * PROBE REPLICAS
-* The limiter and the DC loop are simulated from their extracted layouts,
-* whose devices are renumbered, so their operating points are read from
-* replicas. Each replica sees the voltages of its device's nodes through
-* controlled sources and loads nothing.
-.subckt replica_nlvt d g s w=1 l=0.15 nf=1 mult=1
-ed dd 0 d 0 1
-eg gg 0 g 0 1
-es ss 0 s 0 1
-xm dd gg ss 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf} mult={mult} m={mult}
-+ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
-+ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
-.ends
+* Every block but the bias, the injector and the comparator is simulated from
+* its extracted layout, whose devices are renumbered, so their operating
+* points are read from replicas.
+.include benches/replicas.spice
 
-.subckt replica_n d g s w=1 l=0.15 nf=1 mult=1
-ed dd 0 d 0 1
-eg gg 0 g 0 1
-es ss 0 s 0 1
-xm dd gg ss 0 sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} mult={mult} m={mult}
-+ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
-+ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
-.ends
+* The TIAs' and the buffer's devices sit between the blocks' ports, and each
+* drawn finger is its own device, so the replicas are the fingers in parallel.
+xrmainm1 xdut.tia_out in 0 replica_n w=7.5 l=0.15 mult=8
+xrdummym1 xdut.dummy_out xdut.dummy_in 0 replica_n w=7.5 l=0.15 mult=8
+xrmainmp xdut.tia_out xdut.vbp vdd vdd replica_p w=8 l=0.5 mult=50
+xrdummymp xdut.dummy_out xdut.vbp vdd vdd replica_p w=8 l=0.5 mult=50
+xrsma xdut.s2d_n xdut.dummy_out 0 replica_n w=3.75 l=0.15 mult=8
+xrsmb xdut.s2d_p xdut.tia_out 0 replica_n w=3.75 l=0.15 mult=8
 
-.subckt replica_p d g s b w=1 l=0.15 nf=1 mult=1
-ed dd 0 d 0 1
-eg gg 0 g 0 1
-es ss 0 s 0 1
-eb bb 0 b 0 1
-xm dd gg ss bb sky130_fd_pr__pfet_01v8 w={w} l={l} nf={nf} mult={mult} m={mult}
-+ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
-+ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
-.ends
-
-.subckt replica_plvt d g s b w=1 l=0.15 nf=1 mult=1
-ed dd 0 d 0 1
-eg gg 0 g 0 1
-es ss 0 s 0 1
-eb bb 0 b 0 1
-xm dd gg ss bb sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} mult={mult} m={mult}
-+ ad={int((nf+1)/2)*w/nf*0.29} as={int((nf+2)/2)*w/nf*0.29}
-+ pd={2*int((nf+1)/2)*(w/nf+0.29)} ps={2*int((nf+2)/2)*(w/nf+0.29)}
-.ends
+* Driver pairs and tails on the driver's labelled inner nets
+xrdrvm1 xdut.xdrv.pn xdut.lim_p xdut.xdrv.tail1 replica_n w=5 l=0.35 mult=12
+xrdrvm2 xdut.xdrv.pp xdut.lim_n xdut.xdrv.tail1 replica_n w=5 l=0.35 mult=12
+xrdrvmt1 xdut.xdrv.tail1 xdut.vbn 0 replica_n w=2 l=0.5 mult=150
+xrdrvm3 outn xdut.xdrv.pp xdut.xdrv.tail2 replica_n w=7.5 l=0.15 mult=12
+xrdrvm4 outp xdut.xdrv.pn xdut.xdrv.tail2 replica_n w=7.5 l=0.15 mult=12
+xrdrvmt2 xdut.xdrv.tail2 xdut.vbn 0 replica_n w=2 l=0.5 mult=600
 
 * Limiter cell k takes its input from stage k-1 and its X nodes and tails are
 * the flat nets x<k>_xa, x<k>_xb, x<k>_tail1 and x<k>_tail2 of the layout.
@@ -173,22 +153,28 @@ let value = v(xdut.dummy_in)
 echo "dummy_in_v = $&value"
 let value = v(xdut.dummy_out)
 echo "dummy_out_v = $&value"
-foreach tia tia dummy
-  let value = 1e3*@m.xdut.x{$tia}.xm1.msky130_fd_pr__nfet_01v8[id]
+* The main TIA's figures carry the name tia.
+foreach inst main dummy
+  set tia = $inst
+  strcmp other $inst main
+  if $other = 0
+    set tia = tia
+  end
+  let value = 1e3*@m.xr{$inst}m1.xm.msky130_fd_pr__nfet_01v8[id]
   echo "{$tia}_m1_id_ma = $&value"
-  let value = 1e6*@m.xdut.x{$tia}.xmp.msky130_fd_pr__pfet_01v8[id]
+  let value = 1e6*@m.xr{$inst}mp.xm.msky130_fd_pr__pfet_01v8[id]
   echo "{$tia}_mp_id_ua = $&value"
-  let value = 1e3*(@m.xdut.x{$tia}.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x{$tia}.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+  let value = 1e3*(@m.xr{$inst}m1.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xr{$inst}m1.xm.msky130_fd_pr__nfet_01v8[vdsat])
   echo "{$tia}_m1_headroom_mv = $&value"
   if value < worst
     let worst = value
-    set worst_device = xdut.x{$tia}.xm1
+    set worst_device = xdut.xtia.x{$inst}.xm1
   end
-  let value = 1e3*(@m.xdut.x{$tia}.xmp.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.x{$tia}.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+  let value = 1e3*(@m.xr{$inst}mp.xm.msky130_fd_pr__pfet_01v8[vds] - @m.xr{$inst}mp.xm.msky130_fd_pr__pfet_01v8[vdsat])
   echo "{$tia}_mp_headroom_mv = $&value"
   if value < worst
     let worst = value
-    set worst_device = xdut.x{$tia}.xmp
+    set worst_device = xdut.xtia.x{$inst}.xmp
   end
 end
 
@@ -200,9 +186,9 @@ echo "s2d_outn_v = $&value"
 let value = (v(xdut.s2d_p) + v(xdut.s2d_n))/2
 echo "s2d_cm_v = $&value"
 foreach dev ma mb
-  let value = 1e3*@m.xdut.xs2d.x{$dev}.msky130_fd_pr__nfet_01v8[id]
+  let value = 1e3*@m.xrs{$dev}.xm.msky130_fd_pr__nfet_01v8[id]
   echo "s2d_{$dev}_id_ma = $&value"
-  let value = 1e3*(@m.xdut.xs2d.x{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xs2d.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let value = 1e3*(@m.xrs{$dev}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xrs{$dev}.xm.msky130_fd_pr__nfet_01v8[vdsat])
   echo "s2d_{$dev}_headroom_mv = $&value"
   if value < worst
     let worst = value
@@ -278,11 +264,11 @@ echo "drv_cm_v = $&value"
 let value = 1e3*(v(outp) - v(outn))
 echo "drv_offset_mv = $&value"
 foreach dev mt1 mt2
-  let value = 1e3*@m.xdut.xdrv.x{$dev}.msky130_fd_pr__nfet_01v8[id]
+  let value = 1e3*@m.xrdrv{$dev}.xm.msky130_fd_pr__nfet_01v8[id]
   echo "drv_{$dev}_id_ma = $&value"
 end
 foreach dev m1 m2 mt1 m3 m4 mt2
-  let value = 1e3*(@m.xdut.xdrv.x{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdrv.x{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let value = 1e3*(@m.xrdrv{$dev}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xrdrv{$dev}.xm.msky130_fd_pr__nfet_01v8[vdsat])
   echo "drv_{$dev}_headroom_mv = $&value"
   if value < worst
     let worst = value

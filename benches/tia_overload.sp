@@ -13,6 +13,12 @@ iref 0 ibias 50u
 * DRAW FROM IN
 idraw in 0 dc 0
 
+* M1 PROBE
+* The drawn TIA's devices are renumbered, so M1's current is read from a
+* replica of its eight fingers on the main TIA's ports.
+.include benches/replicas.spice
+xrm1 xdut.tia_out in 0 replica_n w=7.5 l=0.15 mult=8
+
 * LOADS
 rload outp outn 100
 cloadp outp 0 0.1p
@@ -21,13 +27,13 @@ cloadn outn 0 0.1p
 .control
 set num_threads=1
 op
-let m1_quiet = @m.xdut.xtia.xm1.msky130_fd_pr__nfet_01v8[id]
+let m1_quiet = @m.xrm1.xm.msky130_fd_pr__nfet_01v8[id]
 set m1_quiet_value = $&m1_quiet
 let in_quiet = v(in)
 set in_quiet_value = $&in_quiet
 alter idraw dc=0.5m
 op
-let m1_drawn = @m.xdut.xtia.xm1.msky130_fd_pr__nfet_01v8[id]
+let m1_drawn = @m.xrm1.xm.msky130_fd_pr__nfet_01v8[id]
 let m1_share = m1_drawn/$m1_quiet_value
 let m1_quiet_ma = 1e3*$m1_quiet_value
 let m1_drawn_ma = 1e3*m1_drawn

@@ -13,8 +13,11 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 CONFIGURATIONS = (
     ("carlimo", "Corners of the specification"),
     ("crossings", "Crossings of the specification's ranges"),
+    ("tia_pair", "TIA pair alone"),
+    ("s2d", "Buffer alone"),
     ("limiter", "Limiter alone"),
     ("dcloop", "DC loop alone"),
+    ("cml_driver", "Driver alone"),
 )
 
 INTRODUCTION = """\
@@ -25,9 +28,11 @@ Results
 =======
 
 Two runs give the figures below. The extracted run is the sign-off run of
-``make test``, in which the limiter and the DC loop are their extracted
-layouts (capacitance only) and the other blocks are schematics with their
-estimated wire loads. The schematic run (``make schematic-results``) runs the
+``make test``, in which the TIA pair, the buffer, the limiter, the DC loop
+and the driver are their extracted layouts (capacitance only), and the bias,
+the injector and the comparator are schematics with their estimated wire
+loads. The routes between the blocks keep their estimated loads in both
+runs. The schematic run (``make schematic-results``) runs the
 same benches on every block's schematic. The first table of each section gives
 the worst figure of each row over its corners in both runs, with the corner
 where it falls, and the second gives the extracted run at every corner. A row

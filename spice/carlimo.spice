@@ -9,17 +9,15 @@
 xbias IBIAS VDD vbn vbp VDD VSS bias
 
 * SIGNAL PATH
-xtia IN FB tia_out vbp VDD VSS tia
-xdummy dummy_in dummy_in dummy_out vbp VDD VSS tia
+* The TIA pair holds the main and the dummy TIA and the dummy's 0.5 pF, so
+* that the dummy input sees what IN sees from the photodiode.
+xtia IN FB tia_out dummy_in dummy_out vbp VDD VSS tia_pair
 xs2d dummy_out tia_out s2d_p s2d_n VDD VSS s2d
 * Each limiter cell's feedback ends are tied to its own outputs here, so the
 * loop-gain bench can open them.
 xlim s2d_p s2d_n lim_p lim_n lim1_p lim1_n lim2_p lim2_n lim3_p lim3_n
 + lim1_p lim1_n lim2_p lim2_n lim3_p lim3_n lim_p lim_n vbn VDD VSS limiter
 xdrv lim_p lim_n OUTP OUTN vbn VDD VSS cml_driver
-
-* The dummy input sees 0.5 pF, as IN sees the photodiode.
-xcdummy dummy_in VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
 
 * DC CANCELLATION
 xdc lim_p lim_n SINK dummy_in HOLD vbn vbp VDD VSS dcloop
@@ -30,6 +28,7 @@ xinjr dummy_in VSS VSS VSS vbn vbp VDD VSS test_inj
 xcmp OUTP OUTN CMP CMP_EN vbn VDD VSS test_cmp
 
 * WIRE LOADS
+* Routes between the blocks, which are not drawn yet
 cwin IN VSS 30f
 cwdin dummy_in VSS 30f
 cw1 tia_out VSS 10f

@@ -16,10 +16,7 @@ N 100 -400 300 -400 {lab=vdd}
 N 300 -400 700 -400 {lab=vdd}
 N 700 -400 900 -400 {lab=vdd}
 N -140 160 200 160 {lab=vss}
-N 200 160 440 160 {lab=vss}
-N 440 160 560 160 {lab=vss}
-N 560 160 640 160 {lab=vss}
-N 640 160 800 160 {lab=vss}
+N 200 160 800 160 {lab=vss}
 N 100 -250 100 -400 {lab=vdd}
 N 300 -250 300 -400 {lab=vdd}
 N 900 -330 900 -400 {lab=vdd}
@@ -41,22 +38,16 @@ N 720 -300 800 -300 {lab=vss}
 N 800 -300 880 -300 {lab=vss}
 N 800 -300 800 -320 {lab=vss}
 N -140 -80 60 -80 {lab=inp}
-N 100 -190 100 -170 {lab=pn}
-N 100 -170 100 -110 {lab=pn}
-N 100 -170 20 -170 {lab=pn}
+N 100 -190 100 -110 {lab=pn}
 N 300 -190 300 -130 {lab=pp}
 N 300 -130 300 -110 {lab=pp}
 N 100 -50 100 -20 {lab=tail1}
 N 100 -20 200 -20 {lab=tail1}
 N 200 -20 300 -20 {lab=tail1}
-N 300 -20 440 -20 {lab=tail1}
 N 300 -50 300 -20 {lab=tail1}
 N 200 -20 200 10 {lab=tail1}
-N 440 40 440 160 {lab=vss}
 N -140 40 160 40 {lab=vbn}
-N 300 -130 560 -130 {lab=pp}
-N 560 -130 660 -130 {lab=pp}
-N 560 -70 560 160 {lab=vss}
+N 300 -130 660 -130 {lab=pp}
 N 700 -270 700 -250 {lab=outn}
 N 700 -250 700 -160 {lab=outn}
 N 900 -270 900 -230 {lab=outp}
@@ -67,53 +58,42 @@ N 700 -100 700 -70 {lab=tail2}
 N 700 -70 800 -70 {lab=tail2}
 N 800 -70 900 -70 {lab=tail2}
 N 900 -70 900 -100 {lab=tail2}
-N 700 -70 640 -70 {lab=tail2}
 N 800 -70 800 -30 {lab=tail2}
-N 640 -10 640 160 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -80 0 0 {name=M1 L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {21 um2 gate, 1.2 mV
-sigma pair offset} 70 -50 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -80 0 1 {name=M2 L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {21 um2 gate, 1.2 mV
-sigma pair offset} 330 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -220 0 1 {name=R1 W=12 L=8.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -80 0 0 {name=M1 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {21 um2 gate, 1.2 mV sigma
+pair offset, 12 fingers} 70 -50 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -80 0 1 {name=M2 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {21 um2 gate, 1.2 mV sigma
+pair offset, 12 fingers} 330 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 -220 0 1 {name=R1 W=5.73 L=7.88 model=res_high_po spiceprefix=X mult=2}
 T {260 ohm, 0.39 V of drive,
-100 um2 for matching} 90 -390 0 1 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -220 0 0 {name=R2 W=12 L=8.3 model=res_high_po spiceprefix=X mult=1}
+two 5.73 um segments, 90 um2} 90 -390 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -220 0 0 {name=R2 W=5.73 L=7.88 model=res_high_po spiceprefix=X mult=2}
 T {260 ohm, 0.39 V of drive,
-100 um2 for matching} 310 -390 0 0 0.2 0.2 {}
+two 5.73 um segments, 90 um2} 310 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 40 0 0 {name=MT1 L=0.5 W=2 nf=1 mult=150 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {150 n-units, 1.5 mA for
 full switching at 3.9 GHz} 210 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 -130 0 0 {name=M3 L=0.15 W=90 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switches 6 mA from
-0.39 V of drive} 670 -190 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -130 0 1 {name=M4 L=0.15 W=90 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switches 6 mA from
-0.39 V of drive} 930 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=R3 W=40 L=4.85 model=res_high_po spiceprefix=X mult=1}
-T {50 ohm back termination,
-194 um2 for matching} 910 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -300 0 1 {name=R4 W=40 L=4.85 model=res_high_po spiceprefix=X mult=1}
-T {50 ohm back termination,
-194 um2 for matching} 690 -390 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -130 0 0 {name=M3 L=0.15 W=90 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switches 6 mA from 0.39 V
+of drive, 12 fingers} 670 -190 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -130 0 1 {name=M4 L=0.15 W=90 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switches 6 mA from 0.39 V
+of drive, 12 fingers} 930 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=R3 W=5.73 L=5.77 model=res_high_po spiceprefix=X mult=8}
+T {50 ohm back termination, eight
+5.73 um segments for 4.5 mA} 910 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 1 {name=R4 W=5.73 L=5.77 model=res_high_po spiceprefix=X mult=8}
+T {50 ohm back termination, eight
+5.73 um segments for 4.5 mA} 690 -390 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MT2 L=0.5 W=2 nf=1 mult=600 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {600 n-units, 6 mA} 810 60 0 0 0.2 0.2 {}
-C {capa.sym} 20 -140 0 0 {name=CW1 m=1 value=2f}
-T {wire load} 40 -120 0 0 0.2 0.2 {}
-C {capa.sym} 560 -100 0 0 {name=CW2 m=1 value=2f}
-T {wire load} 580 -80 0 0 0.2 0.2 {}
-C {capa.sym} 440 10 0 0 {name=CW3 m=1 value=2f}
-T {wire load} 460 30 0 0 0.2 0.2 {}
-C {capa.sym} 640 -40 0 0 {name=CW4 m=1 value=2f}
-T {wire load} 660 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -100 1 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 -150 1 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 -240 1 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 -320 1 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 -80 0 1 {name=l5 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 20 -110 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 60 -170 0 0 {name=l7 sig_type=std_logic lab=pn}
+C {lab_wire.sym} 100 -150 0 0 {name=l7 sig_type=std_logic lab=pn}
 C {lab_wire.sym} 160 -20 0 0 {name=l8 sig_type=std_logic lab=tail1}
 C {lab_wire.sym} 460 -130 0 0 {name=l9 sig_type=std_logic lab=pp}
 C {lab_pin.sym} 940 -130 0 1 {name=l10 sig_type=std_logic lab=pn}

@@ -30,16 +30,17 @@ N 350 0 350 60 {}
 N 350 60 360 60 {}
 N 160 -80 600 -80 {}
 N 360 -60 600 -60 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=MA L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 380 0 0 1 {name=MB L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 160 -150 0 0 {name=RA W=4 L=3.2 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 360 -150 0 1 {name=RB W=4 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=MA L=0.15 W=30 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 0 0 1 {name=MB L=0.15 W=30 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 160 -150 0 0 {name=RA W=2.85 L=5.12 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 360 -150 0 1 {name=RB W=2.85 L=5.12 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 420 0 0 1 {name=l7 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 140 -150 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 -150 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {half of the TIA M1, about 0.75 mA} -190 -50 0 0 0.2 0.2 {}
+T {half the TIA's M1, about 0.9 mA,
+eight fingers for a common centroid} -190 -60 0 0 0.2 0.2 {}
 T {matched to MA} 420 20 0 0 0.2 0.2 {}
-T {0.33 kohm, gain near 3,
-common mode near 1.55 V} -20 -190 0 0 0.2 0.2 {}
+T {0.36 kohm as two segments,
+gain near 2.7, common mode near 1.5 V} -130 -190 0 0 0.2 0.2 {}
 T {matched to RA} 400 -210 0 0 0.2 0.2 {}
-T {The gates sit at the TIAs' own V_GS, so each device runs at half the TIA's current density and needs no tail.} -200 180 0 0 0.25 0.25 {}
+T {The gates sit at the TIAs' own V_GS, so each device's current follows the TIA's and needs no tail.} -200 180 0 0 0.25 0.25 {}

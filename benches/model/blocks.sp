@@ -12,7 +12,8 @@ Receiver blocks at one corner, for the real-number model
 * SIGNAL PATH, LARGE SIGNAL
 * The buffer, the limiter and the driver in a chain, driven about the TIA's
 * dark output by a differential source that carries every stage into its
-* limits, and the TIA alone with its loop closed, driven by a current.
+* limits, and the main TIA of a pair with its loop closed, driven by a
+* current.
 xs2d_b inp_b inn_b s2d_p_b s2d_n_b vdd 0 s2d
 xlim_b s2d_p_b s2d_n_b lim_p_b lim_n_b lim1_p_b lim1_n_b lim2_p_b lim2_n_b lim3_p_b lim3_n_b
 + lim1_p_b lim1_n_b lim2_p_b lim2_n_b lim3_p_b lim3_n_b lim_p_b lim_n_b vbn_b vdd 0 limiter
@@ -24,7 +25,7 @@ vdiff_b diff_b 0 dc 0
 binp_b inp_b 0 v={tia_dark}+v(diff_b)/2
 binn_b inn_b 0 v={tia_dark}-v(diff_b)/2
 
-xtia_h in_h in_h out_h vbp_h vdd 0 tia
+xtia_h in_h in_h out_h dummy_in_h dummy_out_h vbp_h vdd 0 tia_pair
 xbias_h ibias_h vdd vbn_h vbp_h vdd 0 bias
 iref_h 0 ibias_h 50u
 iin_h 0 in_h dc 0
@@ -32,7 +33,7 @@ iin_h 0 in_h dc 0
 * TIA AMPLIFIER, OPEN LOOP
 * The feedback end sits at the input's dark level, so RF loads the output as
 * in the closed loop.
-xtia_g in_g fb_g out_g vbp_g vdd 0 tia
+xtia_g in_g fb_g out_g dummy_in_g dummy_out_g vbp_g vdd 0 tia_pair
 xbias_g ibias_g vdd vbn_g vbp_g vdd 0 bias
 iref_g 0 ibias_g 50u
 vac_g ac_g 0 dc 0 ac 1
