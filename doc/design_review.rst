@@ -274,3 +274,85 @@ Neither record is a row of the specification. A link partner that needs lock
 within a millisecond of power-up would need a faster start-up of the loop
 (a larger integrator current while the output does not toggle), which this
 design does not have.
+
+Review of the whole-macro plan
+------------------------------
+
+The plan for the whole macro (the signal path drawn, an acquisition booster
+in the DC loop, an RSSI output, a screening production test and one drawn
+macro) was reviewed by reading and hand calculation against the
+specification, the plan and the design as built, with no simulation. Each
+case held for the plan as it then stood, and the plan was changed. The parts
+that are built later name the work that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 9
+     - A booster that acts only while the output is stuck turns off where the
+       output starts to toggle. At tt and 1 mApp after power-up the model's
+       acquisition record has 17 points of duty error at first toggling, and
+       the slow loop then needs 1.2 ms or more (6.3 ms in the record) to
+       reach a quarter of the peak-to-peak current, against 100 us.
+     - high
+     - The booster senses the limited output through a low-pass slower than
+       any run of identical bits in traffic, acts down to a few duty points,
+       and is off inside the dark loop's linear window.
+     - The acquisition booster, not built yet: an acquisition row on the
+       model at every corner (power-up, dark to 20 uApp, dark to 1 mApp) and
+       a dark power-up on transistors at every corner and crossing with no
+       limit cycle.
+   * - 10
+     - The booster's off current adds straight to the integrator's 4 to
+       7 nA. At 1 % of a 0.5 uA booster (5 nA) ctl cannot be held at slow,
+       and 2.5 nA already needs 45 to 90 mV at OUTP - OUTN against the
+       15 mV offset limit. The test's 160 ns holds at one rail would also
+       fire it.
+     - high
+     - A hard-off output switch, gated off by HOLD, with at most 50 pA off
+       current at fast_hot_low. The offset rows judge the loop with the
+       booster in it.
+     - The acquisition booster, not built yet: an off-current row at
+       fast_hot_low (printed at every corner), and ``output_offset``,
+       ``output_offset_systematic``, ``dcloop_offset`` and
+       ``dcloop_offset_corners`` run with the booster in the netlist.
+   * - 11
+     - A full pedestal subtraction clips the RSSI dark output at zero. The
+       nulling current has either sign (22 uA at 3 sigma), so half of the
+       dies read zero in the dark, and the +200 uA test step then reads as
+       low as 89 uA against 100 uA.
+     - medium
+     - Only part of the pedestal is subtracted, so the dark output stays
+       positive on every die. The dark row is a range, 2 to 16 uA.
+     - The RSSI output, not built yet: dark-output rows over 30 samples and
+       at every corner, the gain row, and the production test's RSSI step on
+       transistors over mismatch.
+   * - 12
+     - The CI-time budget took its baseline from another run, and a traffic
+       acquisition row on transistors would take 8 to 16 hours of one core
+       for each of its eight runs.
+     - medium
+     - The budget names each measured figure with the run that made it.
+       Traffic acquisition becomes a model row, and transistors run only the
+       dark power-up in CI, with one traffic run at tt as a make target.
+     - The CI wall time of the drawn signal path in the README, with what
+       else ran beside it; the acquisition rows when the booster is built.
+   * - 13
+     - The macro was never drawn or checked as one piece. With the sequencer
+       apart from the analog core, the joins, the tester pins and the
+       sequencer's supplies fall outside every DRC and LVS run, and an open
+       hold net would float the hold inverter and let ctl drift in mission
+       mode while every block still passed.
+     - medium
+     - One top script places every drawn block and the sequencer's routed
+       layout, wires them and puts every macro pin on the edge. DRC and LVS
+       run on the whole macro against its netlist, with the sequencer's
+       gate-level netlist over the kit's cells.
+     - The drawn macro, not built yet: a whole-macro configuration of kind
+       analog with DRC, LVS and one row on the extracted macro.

@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure that a simulation showed while the receiver was
-designed and drawn, with its cause and the fix that went in. The entries up
-to the bias filters were found on the schematic netlists, the later ones on
-the extracted limiter and DC loop (capacitance only), all with the kit's
+Each entry is a failure that a simulation or a layout check showed while the
+receiver was designed and drawn, with its cause and the fix that went in.
+The entries up to the bias filters were found on the schematic netlists, the
+later ones on the extracted blocks (capacitance only), all with the kit's
 corner models.
 
 Limiter second tail out of headroom
@@ -166,9 +166,12 @@ corner (51.0 against 49.8 dB at slow) and 20 % less bandwidth (1399 against
   the first carries 108 uA and the second 87 uA (ngspice on the kit's models
   alone, outside the project's benches).
 - Fix: none needed for the limiter, whose rows are judged on the extracted
-  netlist and hold with margin. The blocks that are still schematics (TIA,
-  buffer, driver) use multi-finger devices too, so their figures can move the
-  same way once drawn.
+  netlist and hold with margin. The TIA pair, the buffer and the driver,
+  drawn later, moved the same way (their block benches, schematic against
+  extracted, at tt): the buffer's gain rose from 2.74 to 2.83 and its
+  bandwidth fell from 10.9 to 7.9 GHz, the driver's swing rose from 307 to
+  312 mVpp, and the TIA's bandwidth fell from 2121 to 2059 MHz with 12 fF
+  more on IN.
 
 Receiver transients slowed by the drawn unit arrays
 ---------------------------------------------------
@@ -186,8 +189,13 @@ With both blocks drawn, one production-test run took over 18 minutes against
   least eight identical parallel units merged into one multiplied device
   (``make reduced``), with every capacitor kept. The same transient then took
   15 s and gave the same offset within 0.1 uV. The merged arrays share one
-  mismatch draw, as the schematic's multiplied devices do; the pairs and the
-  integrator's copies keep a draw per finger.
+  mismatch draw, as the schematic's multiplied devices do. The kit scales a
+  device's threshold mismatch with 1/sqrt(l w mult), so that one draw has the
+  spread of the fingers together. The limiter's pairs (four fingers a side)
+  and the integrator's copies keep a draw per finger. The TIAs' M1 (eight
+  fingers each), the buffer's pair (eight a side) and the driver's pairs
+  (twelve a side) are drawn later with eight or more fingers, so each side of
+  them is merged too.
 
 TIA loop margin read a turn away
 --------------------------------
@@ -227,3 +235,114 @@ With two receivers among the fixtures, a DC sweep of 81 points took more than
   comparator) share one deck, and the DC loop's fixtures have their own,
   because their nanoampere currents slowed every other sweep about fourfold.
   The three decks take about a minute of ngspice at a corner.
+
+Buffer outputs coupled and unequal
+----------------------------------
+
+The first drawing of the buffer gave 2.53 fF between s2d_p and s2d_n, and
+10.0 fF against 9.1 fF to vss.
+
+- Cause: the two output lines ran 1.16 um apart without a shield over 19 um,
+  the two loads' heads sat side by side in the load row, one load's drops
+  crossed the other's line, and the wide risers crossed the other drain's
+  bar.
+- Fix: a vss shield between the output lines, risers 0.4 um wide and 2.9 um
+  apart, both lines taken from the outer segments, and MB's fingers and RB's
+  segments on the outside, so the inner load's extra wiring balances the
+  outer load's capacitance to the dummies. The outputs now have 1.76 fF
+  between them and 12.2 against 12.1 fF each (extraction of the drawn
+  buffer).
+
+Driver output pair over its current density
+-------------------------------------------
+
+The first drawing of the driver's output pair had 1.5 um metal2 drain bars
+and 0.23 um metal1 drain strips. With the output held at one level, as in
+the production test, the strips would carry 3.1 mA/um and the bars
+3.4 mA/um at 85 C, against 2.8 mA/um for both layers in the kit's
+technology LEF.
+
+- Cause: about 70 % of each drain strip's current runs along the strip to a
+  bar at one end of the finger.
+- Fix: 2.0 um bars, drain strips widened to 0.31 um and via arrays of 20 cuts
+  at the risers. The layout note in the datasheet gives every wire's density.
+
+Layout rule failures while drawing the signal path
+--------------------------------------------------
+
+Each was found by the first DRC run of its block, in Magic's and KLayout's
+decks, and none reached a simulation.
+
+- Buffer pair, metal1 spacing (met1.2, m1.2): the kit's via1 paints a metal1
+  pad 0.36 um wide, and vias on neighbouring strips at 0.48 um pitch left
+  0.12 um between pads. The outer strips now reach vss only through the
+  dummy-gate straps, and every via row has a pitch of at least 0.96 um.
+- TIA pair, the dummy's MIM (capm.11, capm.2b_a and metal3 area): the stack
+  that takes dummy_in up to CD stood 0.4 um from the capacitor's bottom
+  plate. It was moved 1.3 um further out and enlarged to 0.6 um.
+- TIA pair, shared guard ring (m1.2): the generator's metal1 strips on the
+  sides of the RF and RD rings end 0.05 um apart where the rings meet. A
+  0.23 um metal1 strip now crosses the joint.
+- Driver, guard-ring corners (ct.2, mcon.2, metal1 width): the generator puts
+  ring contacts with metal1 on every side, and they collide where two such
+  sides meet. Each ring now has metal1 on opposite sides only.
+- Driver, gate pads that no strap reaches (metal1 area): 0.071 um2 against
+  0.083 um2. Those pads grow outwards to 0.35 um.
+
+Jitter at full input grown by the drawn chain
+---------------------------------------------
+
+At 1 mApp and slow_cold the jitter rose from 18.8 ps on the schematics to
+30.2 ps with the limiter and the DC loop extracted, and to 34.0 ps with the
+TIA pair, the buffer and the driver extracted too (``signoff sim`` of
+``prbs_max``, against 19.7 ps on the schematics of the same commit). The row's
+limit is 200 ps; the project's goal is 20 ps at every corner.
+
+We saved every stage's outputs in the same run and took each stage's zero
+crossings against the input's bit boundaries, rising and falling apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - rising later than falling, schematic / extracted (ps)
+     - spread of each set, schematic / extracted (ps)
+   * - TIA (dummy_out - tia_out)
+     - 6.4 / 5.7
+     - 1.2 / 1.9
+   * - buffer
+     - 8.2 / 10.7
+     - 1.2 / 2.0
+   * - limiter cell 1
+     - 16.1 / 19.5
+     - 1.3 / 3.1
+   * - limiter cell 2
+     - 8.5 / 7.3
+     - 3.2 / 6.4
+   * - limiter cell 3
+     - 5.9 / 4.5
+     - 5.2 / 10.4
+   * - limiter cell 4
+     - 10.4 / 14.8
+     - 8.5 / 16.9
+   * - OUTP - OUTN
+     - 10.7 / 16.0
+     - 9.0 / 17.9
+
+- Cause: two parts. The pulse-width distortion starts at the front in both
+  views. The buffer has no tail, so its square law makes the 1 mApp signal
+  lopsided (its output averages -0.27 V over the pattern against about 0 V
+  at balance), and the first limiter cell turns the lopsided edges into
+  16 to 20 ps of distortion. The drawn chain then adds spread: every
+  limiter cell's edges are slower with its wiring, so the intersymbol spread
+  doubles from cell 2 on, and cell 4 restores less of the distortion. Most
+  of the added load is the coupling between the two sides of each
+  differential node (3.8 fF between each cell's X nodes and 2.9 fF between
+  its outputs, from the limiter's extraction). In the same run with those
+  couplings moved to vss, as shields would put them, the jitter fell from
+  34.0 to 26.1 ps and the distortion at OUTP - OUTN from 16.0 to 10.0 ps.
+- Fix: none yet. The couplings come from the limiter's pair and resistor
+  wiring, so a shielded limiter layout would take about 8 ps off. The rest
+  sits in the buffer's lopsided swing and the limiter's bandwidth, which are
+  in the schematics as well (19.7 ps). The best figure stands at 34.0 ps,
+  within the 200 ps limit and above the 20 ps goal.
