@@ -32,13 +32,13 @@ Two runs give the figures below. The extracted run is the sign-off run of
 and the driver are their extracted layouts (capacitance only), and the bias,
 the injector and the comparator are schematics with their estimated wire
 loads. The routes between the blocks keep their estimated loads in both
-runs. The schematic run (``make schematic-results``) runs the
-same benches on every block's schematic. The first table of each section gives
-the worst figure of each row over its corners in both runs, with the corner
-where it falls, and the second gives the extracted run at every corner. A row
-with mismatch samples gives its worst sample. Rows that no bench measured yet
-are listed with a dash and stand in the pending list. The operating-point
-bench reads the limiter's inner nets by their extracted names, so
+runs. The schematic run (``make schematic-results``) runs the same benches on
+every block's schematic. The first table of each section gives the worst
+figure of each row over its corners in both runs, with the corner where it
+falls, and the second gives the extracted run at every corner. A row with
+mismatch samples gives its worst sample. Rows that no bench measured yet are
+listed with a dash and stand in the pending list. The operating-point bench
+reads the limiter's inner nets by their extracted names, so
 ``mission_headroom`` has no schematic figure, and the sequencer's bench and
 flow have no analog view, so they run in the extracted run alone. The model's
 rows come from the real-number model with the parameters of the blocks of
