@@ -28,7 +28,10 @@ rtmode tmode_src tmode 50
 set num_threads=1
 save vdd outp outn tck trst_n tmode tpass tdone
 save v(xdut.hold) v(xdut.inj_en) v(xdut.inj_pos) v(xdut.inj_big) v(xdut.cmp)
-tran 50p 1.5u
+* The step caps the time step at 200 ps. The clock's and the bridges' edges
+* are breakpoints, and at tt a 50 ps step read every level within 0.1 uV and
+* TPASS's rise within 40 ps, in 2.3 times the run time.
+tran 200p 1.5u
 let half = v(vdd)[0] / 2
 let dout = v(outp) - v(outn)
 
@@ -83,7 +86,7 @@ echo "agree = $&agree"
 echo "margin_mv = $&margin_mv"
 
 * DATASHEET WAVEFORM
-* The run keeps about 32000 time points. They are resampled every 1 ns, which
+* The run keeps about 10000 time points. They are resampled every 1 ns, which
 * keeps the file near 200 kB at every corner and sample.
 set transient = $curplot
 setplot new

@@ -13,7 +13,7 @@ import prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECEIVER_DECK = os.path.join(ROOT, "benches", "model", "receiver.sp")
-BLOCK_DECKS = [os.path.join(ROOT, "benches", "model", name) for name in ("blocks.sp", "dcloop.sp")]
+BLOCK_DECKS = [os.path.join(ROOT, "benches", "model", name) for name in ("chain.sp", "tia.sp", "injector.sp", "comparator.sp", "dcloop.sp")]
 TESTBENCH = os.path.join(ROOT, "benches", "model", "tb_model.sv")
 MODEL_FOLDER = os.path.join(ROOT, "model")
 COMMITTED_PACKAGE = "carlimo_params.sv"
