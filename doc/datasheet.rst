@@ -13,10 +13,11 @@ reads the driver output through a static comparator.
 
 The signal path is a shunt-feedback TIA with a matched dummy, a
 resistor-loaded buffer that makes the signal differential, four modified
-Cherry-Hooper limiter cells and a CML driver. The limiter and the DC loop are
-drawn and signed off as blocks; the other analog blocks are schematics with
-estimated wire loads, and the sequencer is routed through the stock OpenROAD
-flow on sky130_fd_sc_hd.
+Cherry-Hooper limiter cells and a CML driver. The TIA pair, the buffer, the
+limiter, the DC loop and the driver are drawn and signed off as blocks. The
+bias, the injector and the comparator are schematics with estimated wire
+loads, as are the routes between the blocks, and the sequencer is routed
+through the stock OpenROAD flow on sky130_fd_sc_hd.
 
 .. image:: img/schematic_cherry_hooper.png
 
@@ -66,9 +67,11 @@ slow_low_rc (ss, 1.71 V, 85 C, low R and C) and fast_hot_low (ff, 1.71 V,
 Electrical characteristics
 --------------------------
 
-Every transistor figure below is from the receiver with the limiter and the
-DC loop extracted from their layouts (capacitance only) and the other blocks
-as schematics with their estimated wire loads ("extracted core"). The model's
+Every transistor figure below is from the receiver with the TIA pair, the
+buffer, the limiter, the DC loop and the driver extracted from their layouts
+(capacitance only), and the bias, the injector, the comparator and the routes
+between the blocks as schematics with their estimated wire loads ("extracted
+core"). The model's
 figures are from the real-number model with the parameters of the same
 corner's block simulations. Jitter is deterministic jitter over one PRBS7
 period, since devices are silent in transient, and noise is an estimate from
@@ -156,7 +159,7 @@ sky130_fd_sc_hd (``make seq-flow``) at TCK = 50 MHz, with 5 % derates on cells
 and nets. The kit has no Liberty at the macro's supply limits, so the slow
 corner takes the view at 1.60 V and -40 C with the maximum RC, and the fast
 corner the view at 1.95 V and -40 C with the minimum RC. The figures come
-from the CI run of commit e138c69.
+from the CI run of commit 68fc554.
 
 =================================  =====  =====  ====
 figure                             slow   fast   unit
@@ -189,11 +192,62 @@ Layout
 ==========  ==========================  ===============================================
 block       size                        view
 ==========  ==========================  ===============================================
+TIA pair    42.4 x 61.7 um (2616 um2)   Magic script, DRC and LVS clean, extracted
+buffer      25.0 x 25.6 um (640 um2)    Magic script, DRC and LVS clean, extracted
 limiter     158 x 55 um (8744 um2)      Magic script, DRC and LVS clean, extracted
 DC loop     182 x 202 um (36636 um2)    Magic script, DRC and LVS clean, extracted
+driver      172.5 x 52.0 um (8970 um2)  Magic script, DRC and LVS clean, extracted
 sequencer   63.3 x 63.3 um die          OpenROAD flow, 18 flip-flops, routed with no violation
 ==========  ==========================  ===============================================
 
+The TIA pair holds both TIAs. M1 of the two is one row of sixteen 7.5 um
+fingers with a dummy at each end, in drain-sharing pairs in the order
+A B B A B A A B, and RF and RD of the two are interleaved segments. IN and
+the dummy's input are strapped and routed alike, and the dummy's 0.5 pF MIM
+stands beside its input. The extraction puts 8.0 fF of wiring on IN and
+3.6 fF on fb, which the receiver ties to IN, and the block bench reads 87 fF
+on IN and fb together at tt, of at most 150 fF (``tia_pair_block``). The
+extraction also gives the MIM's own plates about 25 fF more on the dummy's
+input than the kit's device model carries, so the dummy input sees about 5 %
+more capacitance than IN does from the photodiode.
+
+.. image:: img/layout_tia_pair.png
+.. image:: img/layout_s2d.png
 .. image:: img/layout_limiter.png
 .. image:: img/layout_dcloop.png
+.. image:: img/layout_cml_driver.png
 .. image:: img/layout_sequencer.png
+
+Driver current density
+----------------------
+
+signoff does not check current density, so the driver's wires were sized by
+hand against the kit's limits at 85 C. The currents are the slow corner's
+(85 C), from the driver's schematic, and the extracted levels agree within
+1 %. "Average" is data-balanced, 3.09 mA a side. "Held" is one output held at
+one level, as in a test step, with 4.50 mA in the on side's termination and
+6.15 mA in its drain.
+
+======================================  ==============  ==============  ======================
+wire                                    average         held            limit
+======================================  ==============  ==============  ======================
+terminations, poly, 45.8 um a side      67 uA/um        98 uA/um        500 uA/um (a)
+predriver loads, poly, 11.5 um          67 uA/um        134 uA/um       500 uA/um (a)
+resistor stubs, metal2, 1.1 um          0.35 mA/um      0.51 mA/um      2.8 mA/um (b)
+output buses, metal3, 1.8 um            0.9 mA/um       2.5 mA/um       6.8 mA/um (b)
+drain risers, metal4, 2.0 um            1.5 mA/um       3.1 mA/um       6.8 mA/um (b)
+drain bars, metal2, 2.0 um              1.0 mA/um       2.05 mA/um      2.8 mA/um (b)
+drain strips, metal1, 0.31 um           1.2 mA/um       2.3 mA/um       2.8 mA/um (b)
+via2 and via3 at the risers, 20 cuts    0.15 mA a cut   0.31 mA a cut   0.48 mA a cut (b)
+drain strips, via1, 5 cuts              0.10 mA a cut   0.21 mA a cut   0.29 mA a cut (b)
+tail riser, metal3                      3.1 mA/um       3.1 mA/um       6.8 mA/um (b)
+vdd and vss rails, metal3, 4 um         1.9 mA/um       1.9 mA/um       6.8 mA/um (b)
+======================================  ==============  ==============  ======================
+
+- (a) The SkyWater SKY130 PDK documentation, section "Device Details", P+
+  poly precision resistors, operating ranges where the SPICE models are
+  valid. The same section prefers at most 100 uA/um, which the predriver
+  loads pass only on average.
+- (b) The average DC current density (``DCCURRENTDENSITY AVERAGE``, at a
+  junction temperature of 90 C) of each layer in the technology LEF of the
+  kit's sky130_fd_sc_hd library.

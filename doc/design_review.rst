@@ -190,6 +190,57 @@ loop were drawn. The table keeps the review's cases with what was done.
        flag and agreement must hold in every sample.
      - ``test_pass_mismatch``, ``test_agrees_mismatch``
 
+Review of the drawn core
+------------------------
+
+The review of the receiver with the limiter and the DC loop drawn left three
+cases, taken up when the TIA pair, the buffer and the driver were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At 1 mApp and slow_cold the jitter rose from 18.8 ps on the
+       schematics to 30.2 ps with the limiter and the DC loop extracted, the
+       rising crossings 13 ps later than the falling ones. The project's goal
+       is 20 ps at every corner.
+     - low
+     - Traced stage by stage (design failures document, "Jitter at full
+       input grown by the drawn chain"). The distortion starts in the
+       buffer's lopsided swing and the first limiter cell, and the drawn
+       limiter's coupling between the two sides of each differential node
+       doubles the spread. Not mended: a shielded limiter layout would take
+       about 8 ps off. The best figure is 34.0 ps with five blocks drawn.
+     - ``jitter_max_input``
+   * - 2
+     - The DC loop's thinnest margin, 48.6 degrees at fast_high_rc with a
+       band gain of 0.081, could move once the signal path is drawn.
+     - medium
+     - Run again at the three crossings with five blocks drawn: 50.0 degrees
+       and 0.075 at fast_high_rc (at 0.3 mA average, 0.45 MHz crossover),
+       62.7 degrees and 0.0036 at slow_low_rc, 61.9 degrees and 0.0039 at
+       fast_hot_low. Raising fast_high_rc to 55 degrees needs the
+       integrator's gain 1.3 times lower, which is C_I from 25 to about
+       33 pF (about 4000 um2 more MIM in the DC loop, whose area is now
+       36636 um2). The crossover there falls to 0.35 MHz and the loop slews
+       1.3 times slower on C_I. 60 degrees needs 1.7 times (about 43 pF).
+       These figures were read from that run's loop gain, taking a larger
+       C_I to scale its magnitude and leave its phase near the crossover.
+     - ``crossing_dc_loop_stability``, ``crossing_dc_loop_band_gain``
+   * - 3
+     - The README gave 1817 s as the CI time from a run that shared the
+       machine.
+     - low
+     - The README names the final run of the drawn signal path, with what
+       else ran beside it.
+     - the README's CI time
+
 Settling run
 ------------
 

@@ -21,66 +21,74 @@ One limiter cell as drawn in xschem. REA and REB are the extra loads that take t
 
 ## Results
 
-The limiter and the DC loop are drawn (Magic scripts under layout/) and signed off as blocks: DRC clean in KLayout and Magic, LVS-matched in netgen, and extracted with capacitance only. Every row of the specification runs on the receiver with those two blocks extracted and the others as schematics with their estimated wire loads. The table gives the worst figure over the corners, with its corner, from two runs of commit e138c69: the CI run on a clean clone (extracted), which ended in SIGNOFF PASS for all four configurations, and `make schematic-results` (every block on its schematic). The Results document under doc/ has every row at every corner and crossing, and the datasheet has each figure's minimum, typical and maximum.
+The TIA pair (main and dummy TIA in one cell), the buffer, the limiter, the DC loop and the driver are drawn by Magic scripts under layout/ and signed off as blocks: DRC clean in KLayout and Magic, LVS-matched in netgen, and extracted with capacitance only. Every row of the specification runs on the receiver with those five blocks extracted. The bias, the injector and the comparator are schematics, and the routes between the blocks keep their estimated wire loads. The table gives the worst figure over the corners, with its corner, from two runs of commit 68fc554: the CI run on a clean clone (extracted), which ended in SIGNOFF PASS for all seven configurations, and `make schematic-results` (every block on its schematic). The Results document under doc/ has every row at every corner and crossing, and the datasheet has each figure's minimum, typical and maximum.
 
 | figure | limit | schematic | extracted |
 |---|---|---|---|
-| live traffic, 20 uApp: eye (function_typical at tt) | at least 200 mV | 294 mV, tt | 295 mV, tt |
-| live traffic, 20 uApp: eye | at least 200 mV | 275 mV, fast | 275 mV, fast |
-| live traffic, 20 uApp: jitter | at most 200 ps | 5.4 ps, slow_cold | 8.3 ps, slow_cold |
-| live traffic, 1 mApp: eye | at least 200 mV | 275 mV, fast | 275 mV, fast |
-| live traffic, 1 mApp: jitter | at most 200 ps | 19 ps, slow_cold | 30 ps, slow_cold |
-| limiter gain, loaded by the driver | at least 30 dB | 49.8 dB, slow | 51.0 dB, slow |
-| limiter bandwidth | at least 800 MHz (stretch 1100 MHz) | 1774 MHz, slow | 1381 MHz, slow |
-| input-referred noise, 1 MHz to 875 MHz | at most 1.4 uA rms | 0.48 uA rms, slow | 0.49 uA rms, slow |
-| output offset, loop closed, 30 samples | at most 15 mV | 8.4 mV, tt | 9.2 mV, tt |
-| output offset with no mismatch (project row) | at most 3 mV | 1.8 mV, slow | 1.8 mV, slow |
-| lower cutoff, largest of four averages | at most 1 MHz | 0.21 MHz, slow_cold | 0.20 MHz, slow_cold |
-| power, test mode off | at most 47 mW | 33.4 mW, tt | 33.4 mW, tt |
+| live traffic, 20 uApp: eye (function_typical at tt) | at least 200 mV | 294 mV, tt | 297 mV, tt |
+| live traffic, 20 uApp: eye | at least 200 mV | 275 mV, fast | 278 mV, fast |
+| live traffic, 20 uApp: jitter | at most 200 ps | 5.3 ps, slow_cold | 9.4 ps, slow_cold |
+| live traffic, 1 mApp: eye | at least 200 mV | 275 mV, fast | 278 mV, fast |
+| live traffic, 1 mApp: jitter | at most 200 ps | 19.7 ps, slow_cold | 34.0 ps, slow_cold |
+| limiter gain, loaded by the driver | at least 30 dB | 49.8 dB, slow | 50.9 dB, slow |
+| limiter bandwidth | at least 800 MHz (stretch 1100 MHz) | 1779 MHz, slow | 1352 MHz, slow |
+| input-referred noise, 1 MHz to 875 MHz | at most 1.4 uA rms | 0.50 uA rms, slow | 0.51 uA rms, slow |
+| output offset, loop closed, 30 samples | at most 15 mV | 8.9 mV, tt | 9.0 mV, tt |
+| output offset with no mismatch (project row) | at most 3 mV | 1.7 mV, slow | 1.8 mV, slow |
+| lower cutoff, largest of four averages | at most 1 MHz | 0.19 MHz, slow_cold | 0.19 MHz, slow_cold |
+| power, test mode off | at most 47 mW | 33.1 mW, tt | 33.3 mW, tt |
 | production test: pass, cycles, agreement | 1, at most 64, 1 | 1, 40, 1 at every corner | 1, 40, 1 at every corner |
 | production test over mismatch, 5 samples (project row) | pass and agree in each | all pass, tt | all pass, tt |
-| TIA loop phase margin | at least 45 deg | 59 deg, slow_cold | 58 deg, slow_cold |
+| TIA loop phase margin | at least 45 deg | 60 deg, slow_cold | 60 deg, slow_cold |
 | Cherry-Hooper local loop | at least 45 deg | no unity crossing (peak loop gain 0.77), slow_cold | no unity crossing (peak 0.78), slow_cold |
-| DC-loop phase margin | at least 45 deg | 65.5 deg, tt | 62.2 deg, slow_cold |
-| DC-loop gain above 30 MHz (project row) | at most 0.1 | 0.003, slow | 0.064, slow_cold |
-| smallest saturation headroom, dark (project row) | at least 50 mV | not run | 146 mV, slow |
+| DC-loop phase margin | at least 45 deg | 64.9 deg, slow | 63.0 deg, slow_cold |
+| DC-loop gain above 30 MHz (project row) | at most 0.1 | 0.003, slow | 0.060, slow_cold |
+| smallest saturation headroom, dark (project row) | at least 50 mV | not run | 145 mV, slow |
 | sequencer reset: unknown outputs | 0 | 0, Icarus | 0, Icarus |
-| model against the transistors, 30 to 300 MHz | at most 1 dB | 0.29 dB, slow_cold | 0.42 dB, slow |
-| model eye at 1.25 Gb/s (project row) | at least 200 mV | 274 mV, fast | 274 mV, fast |
-| model jitter at 2.5 Gb/s | at most 0.3 UI (stretch) | 0.024 UI, slow | 0.021 UI, slow |
+| model against the transistors, 30 to 300 MHz | at most 1 dB | 0.28 dB, slow_cold | 0.47 dB, slow |
+| model eye at 1.25 Gb/s (project row) | at least 200 mV | 274 mV, fast | 277 mV, fast |
+| model jitter at 2.5 Gb/s | at most 0.3 UI (stretch) | 0.024 UI, slow | 0.023 UI, slow |
 | sequencer bench around the model, Icarus and Verilator | 0 failures | - | 0 |
 | sequencer routed: setup and hold slack, slow corner | at least 0 ns | - | 4.24 ns and 0.65 ns |
 | sequencer routed: setup and hold slack, fast corner | at least 0 ns | - | 5.40 ns and 0.16 ns |
 | sequencer routed: detailed-routing violations | 0 | - | 0 |
-| DC-loop phase margin at ff, high R and C, -40 C | at least 45 deg | 50 deg, fast_high_rc | 49 deg, fast_high_rc |
+| DC-loop phase margin at ff, high R and C, -40 C | at least 45 deg | 53.3 deg, fast_high_rc | 50.0 deg, fast_high_rc |
 | limiter gain over the three crossings | at least 30 dB | 35.6 dB, fast_hot_low | 36.8 dB, fast_hot_low |
-| eye at 20 uApp, ss, low R and C, 85 C | at least 200 mV | 251 mV, slow_low_rc | 251 mV, slow_low_rc |
-| eye at 1 mApp, ff, 85 C, 1.71 V | at least 200 mV | 256 mV, fast_hot_low | 256 mV, fast_hot_low |
+| eye at 20 uApp, ss, low R and C, 85 C | at least 200 mV | 250 mV, slow_low_rc | 254 mV, slow_low_rc |
+| eye at 1 mApp, ff, 85 C, 1.71 V | at least 200 mV | 255 mV, fast_hot_low | 260 mV, fast_hot_low |
 
-The operating-point bench reads the limiter's inner nets by their extracted names and runs on the extracted core only. The drawn limiter gains 1.2 dB over its schematic because the kit's models treat a multi-finger schematic device and the drawn fingers differently, and loses a fifth of its bandwidth to wiring capacitance. The DC loop's gain above 30 MHz rises from coupling between the ripple filter's outputs and the bias nets that the layout keeps small but not nil; the design failures document has both.
+The operating-point bench reads the limiter's inner nets by their extracted names and runs on the extracted core only. The drawn blocks gain a little over their schematics because the kit's models treat a multi-finger schematic device and the drawn fingers differently, and lose bandwidth to wiring capacitance, the limiter a quarter of it. The jitter at 1 mApp grows most, from 19.7 to 34.0 ps at slow_cold: the buffer's square law makes the full-input signal lopsided, and the drawn limiter's coupling between the two sides of each differential node slows its edges (design failures document). The DC loop's gain above 30 MHz rises from coupling between the ripple filter's outputs and the bias nets that the layout keeps small but not nil. At fast_high_rc the DC loop keeps 50.0 degrees of margin; 55 degrees would need C_I near 33 pF (design review document).
 
-| drawn block | area | block rows (project's own), worst extracted |
+| drawn block | area | block rows (project's own), worst schematic and extracted |
 |---|---|---|
-| limiter | 158 x 55 um (8744 um2) | gain 47.3 dB (fast), bandwidth 1399 MHz (slow), loaded by the driver |
-| DC loop | 182 x 202 um (36636 um2) | integrator offset 4.9 mV of at most 9.3 mV (30 samples, tt) |
+| TIA pair | 42.4 x 61.7 um (2616 um2) | transimpedance bandwidth with the photodiode 1844 and 1786 MHz (slow), at least 1400 MHz; IN and fb 76.5 and 88.7 fF (fast), at most 150 fF |
+| buffer | 25.0 x 25.6 um (640 um2) | differential gain 2.43 and 2.45 (slow), at least 1.0 |
+| limiter | 158 x 55 um (8744 um2) | gain 45.8 and 47.4 dB (fast), bandwidth 1812 and 1402 MHz (slow), loaded by the driver |
+| DC loop | 182 x 202 um (36636 um2) | integrator offset 6.0 and 4.9 mV of at most 8.8 mV (30 samples, tt) |
+| driver | 172.5 x 52.0 um (8970 um2) | swing into 100 ohm 287 and 292 mVpp (fast), at least 250 mVpp |
+
+IN carries 8.0 fF of wiring in the drawn TIA pair and fb, which the macro ties to IN, 3.6 fF. With M1's gate and RF the pair's bench reads 85 to 89 fF on IN and fb together over its four corners (tt, slow, slow_cold, fast), against 73 to 77 fF on the schematic, beside the photodiode's 0.5 pF.
 
 ![eye at 20 uApp, tt](doc/img/eye_min_tt.png) ![eye at 1 mApp, tt](doc/img/eye_max_tt.png)
 
 The eyes are one PRBS7 period at tt from the CI run, folded on two bit intervals (`make plots`).
 
+![TIA pair layout](doc/img/layout_tia_pair.png)
+![buffer layout](doc/img/layout_s2d.png)
 ![limiter layout](doc/img/layout_limiter.png)
 ![DC loop layout](doc/img/layout_dcloop.png)
+![driver layout](doc/img/layout_cml_driver.png)
 
 The real-number model (`model/`) takes its parameters from block simulations at each corner, and the `model` bench compares its small-signal gain from IN to the output with the transistors' at 30, 100 and 300 MHz. The sequencer is checked by a self-checking bench around the model in Icarus and Verilator (`make seq-bench`) and goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make seq-flow`). The datasheet under doc/ gives every figure with its minimum, typical and maximum over the corners and crossings.
 
 | planted fault | configuration | caught by, in the CI run |
 |---|---|---|
-| DC loop's sense inputs swapped at the receiver top | carlimo | output_offset_systematic, 137 to 157 mV |
-| driver's output tail at half its size | carlimo | model_eye, 139 to 161 mV |
+| DC loop's sense inputs swapped at the receiver top | carlimo | output_offset_systematic, 138 to 158 mV |
+| driver's output tail drawn at half its size, schematic alike | carlimo | model_eye, 140 to 161 mV |
 | verdict read a cycle early in the sequencer | carlimo | sequencer_bench, 20 failures |
 | one finger of each limiter pair drawn onto the other drain | limiter | LVS |
 
-The CI run took 1817 s (30.3 min) on 8 cores, with a one-core model record running beside it.
+The CI run of commit 68fc554 on a clean clone with an empty HOME took 1188 s (19.8 min) on 8 cores with nothing else running on the machine: 40 s of build, about 60 s of script tests, 735 s in the carlimo configuration (635 s of benches and 93 s of planted faults), 240 s in crossings and 10 to 35 s for each drawn block.
 
 Known limits, which no row of the specification covers:
 
@@ -111,7 +119,7 @@ make          # builds everything and runs the live-traffic bench at tt: eye and
 make test     # what CI runs: build, the script tests, signoff run on each configuration
 ```
 
-`make test` prints the pending list at its end. The build draws the limiter and the DC loop from their Magic scripts (`make layout`), and `make reduced` writes the extracted netlists that the receiver's benches simulate, in which each array of identical parallel units is one multiplied device. `make seq-bench` and `make seq-flow` run the sequencer's bench and its OpenROAD flow on their own. Longer runs stay outside CI:
+`make test` prints the pending list at its end. The build draws the five drawn blocks from their Magic scripts (`make layout`), and `make reduced` writes the extracted netlists that the receiver's benches simulate, in which each array of identical parallel units is one multiplied device. `make seq-bench` and `make seq-flow` run the sequencer's bench and its OpenROAD flow on their own. Longer runs stay outside CI:
 
 - `make schematic-results` runs every bench on the schematics, and `make results` turns it and the last `make test` into the Results document.
 - `make datasheet` writes the datasheet's electrical table from the last `make test`, and `make plots` draws its curves and the layouts.
@@ -120,7 +128,7 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 
 ## Tools
 
-- `signoff`, the project's sign-off command, which judges every row of signoff/carlimo.toml and signoff/crossings.toml and signs off the drawn blocks with signoff/limiter.toml and signoff/dcloop.toml (DRC in KLayout and Magic, LVS in netgen, extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off.
+- `signoff`, the project's sign-off command, which judges every row of signoff/carlimo.toml and signoff/crossings.toml and signs off the drawn blocks with signoff/tia_pair.toml, s2d.toml, limiter.toml, dcloop.toml and cml_driver.toml (DRC in KLayout and Magic, LVS in netgen, extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Verilator, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Python 3 with NumPy (and for `make plots` matplotlib, rsvg-convert from librsvg2-bin and ImageMagick, which render the schematic figures).
 - OpenROAD-flow-scripts under `FLOW_HOME`, with Yosys and OpenROAD, for the sequencer.
 - The SKY130 kit (sky130A) under `PDK_ROOT`, with its sky130_fd_pr devices and sky130_fd_sc_hd cells.
@@ -129,8 +137,8 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 
 | folder | contents |
 |---|---|
-| xschem/ | cells: bias, tia, s2d, cherry_hooper, limiter (four Cherry-Hooper cells), dcloop, cml_driver, test_inj, test_cmp |
-| layout/ | Magic scripts that draw the limiter and the DC loop from the kit's generators |
+| xschem/ | cells: bias, tia, tia_pair (main and dummy TIA), s2d, cherry_hooper, limiter (four Cherry-Hooper cells), dcloop, cml_driver, test_inj, test_cmp |
+| layout/ | Magic scripts that draw the TIA pair, the buffer, the limiter, the DC loop and the driver from the kit's generators, and their shared drawing helpers |
 | spice/ | the receiver core and macro, the sequencer's d_cosim wrapper |
 | rtl/ | the test sequencer |
 | model/ | the real-number model of the macro and its typical parameters |
