@@ -13,7 +13,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SCHEMATIC_FIGURES := doc/img/schematic_cherry_hooper.png
 
-.PHONY: all traffic build netlists layout reduced rtl stimuli test test-scripts seq-reset seq-bench seq-flow model-params model-settling model-acquisition optable settling results datasheet schematic-results plots clean
+.PHONY: all traffic build netlists layout reduced rtl stimuli test test-scripts seq-reset seq-bench seq-flow model-params model-settling model-acquisition optable settling acquisition results datasheet schematic-results plots clean
 all: traffic
 
 # LIVE TRAFFIC AT THE TYPICAL CORNER
@@ -36,6 +36,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # A cell's netlist carries its children's subcircuits.
 build/xschem/limiter.spice: xschem/cherry_hooper.sch xschem/cherry_hooper.sym
 build/xschem/tia_pair.spice: xschem/tia.sch xschem/tia.sym
+build/xschem/dcloop.spice: xschem/booster.sch xschem/booster.sym
 
 # LAYOUT
 # Each script draws its block from the kit's generators and writes the GDS in
@@ -132,6 +133,17 @@ settling: build build/stimuli/settling.sp
 build/stimuli/settling.sp: scripts/prbs.py
 	python3 scripts/prbs.py --ipp-ua 20 --periods 60 --start-offset-ua 3 --output $@
 
+# ACQUISITION ON TRANSISTORS
+# Power-up with C_I discharged, then 1 mApp from 2 us to 52 us: about an
+# hour of one core, outside CI, recorded in the design review notes.
+# ACQUISITION_VIEW = --schematic runs the schematic netlists.
+acquisition: build build/stimuli/acquisition.sp
+	signoff sim signoff/carlimo.toml acquisition --corner tt $(ACQUISITION_VIEW) --out build/signoff/acquisition
+	python3 scripts/acquisition.py --waveform build/signoff/acquisition/spec/acquisition/tt/acquisition.txt --delay-us 2 | tee build/acquisition.log
+
+build/stimuli/acquisition.sp: scripts/prbs.py
+	python3 scripts/prbs.py --ipp-ua 1000 --periods 492 --delay-us 2 --output $@
+
 clean:
 	rm -rf build
 
@@ -179,6 +191,7 @@ plots: layout $(SCHEMATIC_FIGURES)
 	python3 scripts/plot_curves.py noise build/signoff/carlimo/spec/noise --view "extracted signal path and DC loop" --output doc/img/input_noise.png
 	python3 scripts/plot_curves.py cutoff build/signoff/carlimo/spec/cutoff --view "extracted signal path and DC loop" --output doc/img/dc_loop_cutoff.png
 	python3 scripts/plot_curves.py prodtest build/signoff/carlimo/spec/prodtest --view "extracted signal path and DC loop, RTL sequencer" --output doc/img/prodtest.png
+	python3 scripts/plot_curves.py acquisition build/signoff/carlimo/spec/model --view "model, extracted blocks" --output doc/img/acquisition.png
 
 # SCHEMATIC FIGURES
 # xschem writes SVG without a display. rsvg-convert (librsvg2-bin) renders it

@@ -26,6 +26,9 @@ iprobe 0 xdc.ctl dc 0
 
 .control
 set num_threads=1
+* The loop's gain makes 0.1 mV on ctl worth tens of millivolts at the output,
+* so the operating point is solved to about 10 uV, not to 0.1 %.
+option reltol=1e-5
 op
 let offset = 1e3 * abs(v(lp) - v(ln))
 let sink = -1e3 * i(vsink)

@@ -23,6 +23,9 @@ cloadn outn 0 0.1p
 
 .control
 set num_threads=1
+* The loop's gain makes 0.1 mV on ctl worth tens of millivolts at the output,
+* so the operating point is solved to about 10 uV, not to 0.1 %.
+option reltol=1e-5
 save outp outn
 
 * Each case runs a transient from its operating point and reads the offset

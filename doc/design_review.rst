@@ -407,3 +407,46 @@ that are built later name the work that will cover them.
        gate-level netlist over the kit's cells.
      - The drawn macro, not built yet: a whole-macro configuration of kind
        analog with DRC, LVS and one row on the extracted macro.
+
+Acquisition booster
+-------------------
+
+The booster (``xschem/booster.sch``, inside the DC loop) answers findings 9
+and 10. Two comparators watch the limiter output through filters of their
+own (100 kohm each side with 1 pF across, 200 ns), with thresholds of +25 mV
+and -25 mV set by 0.24 uA across one sense resistor each, about 4 duty points
+of the limited swing. A comparator must stay tripped for an arming time
+(a 0.5 pF capacitor charged by a long PMOS) before its side acts: the up side
+then sources 1 uA into C_I, the down side sinks 47 nA. The output stacks have
+two switches in series and are gated by HOLD. While either side acts, fp and
+fn are shorted, so the integrator idles instead of winding its NMOS mirror
+to one end, and while the up side acts a 19 nA branch charges that mirror's
+node nd, which starts from 0 V at power-up. A lock, set by either boost once
+its timer has armed and let down by 47 nA on 1 pF, keeps the up side from
+arming again for about 24 us, and a second lock does the same for the down
+side after a down boost. The failures met on the way (a comparator stage at
+cold, limit cycles on the integrator's own settling tail, the empty mirror at
+power-up, a leaking switch, a floating node that broke the operating point,
+and a lock set by the enables' glitch while the supply ramps) are in the
+design failures document.
+
+Figures of the booster alone (schematic, with the receiver's bias cell, ctl
+held at 0.66 V and nd at 0.38 V), at tt and over the four corners and the
+three crossings. The thresholds are read on a ramp of 0.15 mV/us, the
+currents from operating points (the up current at tt, slow, slow_cold, fast
+and fast_hot_low only), the times from steps of 0.3 V.
+
+=====================  ======  ==============  ====
+figure                 tt      range           unit
+=====================  ======  ==============  ====
+up threshold           25.7    19.3 to 35.2    mV
+down threshold         -25.7   -35.2 to -19.2  mV
+up current             1.02    0.93 to 1.12    uA
+down current           46.5    38.3 to 58.4    nA
+arming time            2.6     1.7 to 3.8      us
+lock hold              24.4    18.3 to 31.0    us
+=====================  ======  ==============  ====
+
+The thresholds follow the sense resistors (19.3 mV at slow_low_rc, 35.2 mV at
+fast_high_rc), 3 to 6 duty points of the limited swing, and stay above the
+integrator's offset (at most 7.3 mV in 30 samples on the drawn DC loop).

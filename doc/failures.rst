@@ -346,3 +346,143 @@ crossings against the input's bit boundaries, rising and falling apart:
   sits in the buffer's lopsided swing and the limiter's bandwidth, which are
   in the schematics as well (19.7 ps). The best figure stands at 34.0 ps,
   within the 200 ps limit and above the 20 ps goal.
+
+Booster comparator threshold at cold
+------------------------------------
+
+The booster's first comparator drove its second stage through a
+standard-threshold PMOS of 1 x 0.5 um against a 0.25 uA load. At 27 C the
+booster switched at 37 mV of limiter output instead of the 25 mV set across
+its sense resistor, and at -40 C at 113 mV (schematic, booster alone).
+
+- Cause: the first stage's output can fall only to its tail node, about
+  0.75 V, and a standard PMOS at -40 C needs more gate drive than that leaves.
+  With a low-threshold PMOS the threshold fell to 10 mV at ff and 85 C
+  instead, because that stage then carried more than its load at the pair's
+  balance.
+- Fix: a low-threshold second stage sized as the mirror (2 x 2 um) against a
+  load the size of the tail, so it trips at the pair's balance. The threshold
+  reads 21.8 to 30.7 mV over process and temperature, within 2 mV of the
+  voltage across the sense resistor.
+
+Booster limit cycle in the dark
+-------------------------------
+
+A booster that sourced 1 uA into C_I whenever the filtered limiter output
+stood above 25 mV brought ctl from 0 V to the dark level in 17 us, then
+kicked it again every 8 to 19 us for the whole 200 us run at tt, slow,
+slow_cold and fast_high_rc (schematic, power-up with C_I discharged). Adding a
+2.5 us arming time, and a weak down side, moved the limit cycle but kept it.
+
+- Cause: the integrator's down path runs through the NMOS mirror at nd, whose
+  128 um2 gates at a few nanoamperes settle in tens of microseconds. When the
+  loop comes to balance from above, MNO keeps sinking its old current, and the
+  limiter output rests near 35 mV for about 3 us at tt, and reaches 90 to
+  120 mV at slow_cold, until nd has moved. In the dark that is beyond any threshold of a few duty
+  points, so the booster fires on the loop's own tail.
+- Fix: a lock. Either side's boost sets it, and it clears only after the
+  filtered output has stayed inside both thresholds for about 5 us, so the
+  booster acts once for each disturbance and never on the loop's settling
+  tail. While the up side is locked its arming capacitor is held clear. The
+  down side has its own lock, so after an up boost it may correct the
+  overshoot once, and the integrator's up path, which has no slow node,
+  finishes from below. While either side boosts, fp and fn are shorted, so
+  the integrator idles instead of winding nd to one end.
+
+Integrator mirror empty after power-up
+--------------------------------------
+
+With the lock in place, a real power-up (supply and bias ramped from 0 V)
+still took 95 us at tt to settle, and 110 us at slow_low_rc, against 53 us
+from an operating point with only ctl discharged.
+
+- Cause: nd starts at 0 V with the supply. The pair's balanced copy, 2.75 nA,
+  charges it (about 0.6 pF, from its charging rate) for 60 to 130 us, and until then the integrator has no
+  down path, so ctl drifts up to 2.7 mV past balance.
+- Fix: while the up side boosts, 19 nA from two long PMOS devices charges nd
+  through two series switches. It overshoots nd's level by about 80 mV, which
+  MND discharges in a few microseconds. The dark power-up settles within 19 to
+  48 us at every corner and crossing.
+
+Booster switch leaking into the integrator's mirror
+---------------------------------------------------
+
+The first nd precharge used a single minimum-length PMOS switch. At
+fast_hot_low the dark output offset read 25 mV instead of 0.6 mV, and the
+loop sat at the booster's threshold, firing every 20 us.
+
+- Cause: with the switch off, its drain-induced leakage at ff and 85 C, a
+  sizeable share of the mirror's 2.75 nA, flowed into nd, and MNO sank it from
+  ctl as an offset.
+- Fix: two 0.5 um switches in series, as in both output stacks.
+
+Operating point failing at fast_hot_low with the booster
+--------------------------------------------------------
+
+With the booster in the netlist the operating point at fast_hot_low failed
+gmin and source stepping, and the run went on from a wrong point (ctl at
+0.06 V).
+
+- Cause: the up side's arming node au had, while locked and not reset, no
+  path to either rail, since the lock opened the switch in its charging path.
+  A floating node behind logic gives Newton's method no unique solution.
+- Fix: au keeps its charging source and is held clear while locked (two NMOS
+  in series, the lock's and the boost's own), so a boost already running
+  continues and au always has a path. A 100 Mohm test resistor on au alone had
+  the same effect. The dark operating point now converges, through gmin
+  stepping as before the booster, at the four corners and three crossings.
+
+Lock set by the power-up ramp
+-----------------------------
+
+On the drawn DC loop at tt, a power-up in the dark never boosted: ctl crept
+up at the integrator's rate for the whole 200 us run, with the lock node held
+at 0.98 V from 0.6 us on.
+
+- Cause: while the supply ramps through 0.9 to 1.1 V, the enable gates'
+  outputs lag it, so the lock's pull-ups, PMOS devices gated by enub and endb,
+  conduct for about 100 ns and leave the lock set before any boost. The
+  schematic run had escaped by a narrow margin.
+- Fix: each pull-up has a second PMOS in series, gated by that side's armed
+  timer (aub or adb). A timer starts at 0 V and charges only while its
+  comparator holds, so no glitch of the enables can set a lock. A PMOS fed
+  from the timer node itself was tried first and lost the lock again at the
+  end of each boost, when the timer clears a few gate delays before the
+  enable falls.
+
+Lock held while the light arrives
+---------------------------------
+
+With the light arriving 40 us after a dark power-up at tt (schematic), the up
+side stayed locked for the whole 16 us that the transistor run lasted, and the
+loop climbed at the integrator's 0.1 mV/us.
+
+- Cause: the lock clears only after 5 us inside both thresholds. The loop was
+  still settling from the power-up boost when the light came, so it never got
+  there.
+- Fix tried: a lock that clears on its own after about 24 us (let down at all
+  times). It took the light 12 us later and boosted, but the operating point
+  of the DC loop's block bench then failed to converge in 29 of 30 samples,
+  and in 4 of 30 in the receiver's offset bench: with the lock always let
+  down, the solver found the booster armed in its stepping states and could
+  not leave them.
+- Kept: the quiet lock. A change of input within the lock, which lasts until
+  5 us after the loop is inside both thresholds (up to about 55 us after a
+  dark power-up), is followed by the integrator alone. The datasheet gives
+  this limit.
+
+Operating point too loose for the offset
+----------------------------------------
+
+With the booster in, one of 30 samples of the receiver's offset bench read
+28.6 mV at the output, against 4.8 mV from a standalone operating point of the
+same sample. Over 4 us of transient it kept returning toward a few
+millivolts.
+
+- Cause: ngspice accepts a node voltage within 0.1 % of its value, 0.6 mV on
+  ctl, and the loop's gain makes 0.1 mV on ctl worth about 25 mV at the output
+  in the dark. Before the booster, gmin stepping happened to land closer.
+- Fix: the benches that read the loop's balance (offset, the DC loop's block
+  bench, the dark power-up and the booster's off current) solve to reltol
+  1e-5. The sample then reads 4.8 mV with 0.04 mV of drift, and the 30
+  samples 8.2 mV at most.

@@ -91,7 +91,11 @@ module carlimo (
     // DC CANCELLATION
     dcloop_model #(
         .STEP(Step), .FILTER(DclFilter), .GM(DclGm), .I_MAX(DclImax), .OFFSET(DclOffset),
-        .C_I(DclCi), .CTL_DARK(DclCtlDark), .VDD(DclVdd)
+        .C_I(DclCi), .CTL_DARK(DclCtlDark), .VDD(DclVdd),
+        .BOOST_FILTER(BoostFilter), .BOOST_UP(BoostUp), .BOOST_DOWN(BoostDown),
+        .THRESHOLD_UP(BoostThresholdUp), .THRESHOLD_DOWN(BoostThresholdDown),
+        .ARM_UP(BoostArmUp), .ARM_DOWN(BoostArmDown),
+        .PULL(BoostPull), .PULL_TIME(BoostPullTime)
     ) dc_loop (
         .tick(tick), .enable(powered), .hold(hold), .sense(stage4), .sink(sink)
     );

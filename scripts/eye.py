@@ -128,8 +128,9 @@ def folded_arc(times):
     return start, UNIT_INTERVAL - gaps[widest]
 
 
-def measure(time, diff):
-    check_window(time)
+def measure(time, diff, step_rule=True):
+    if step_rule:
+        check_window(time)
     opening, offset = best_eye(time, diff)
 
     # Crossings near the best sampling phase give the latency of the crossing centre, and the

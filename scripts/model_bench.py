@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,9 @@ import prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECEIVER_DECK = os.path.join(ROOT, "benches", "model", "receiver.sp")
-BLOCK_DECKS = [os.path.join(ROOT, "benches", "model", name) for name in ("chain.sp", "tia.sp", "injector.sp", "comparator.sp", "dcloop.sp")]
+BLOCK_DECKS = [os.path.join(ROOT, "benches", "model", name)
+               for name in ("chain.sp", "tia.sp", "injector.sp", "comparator.sp", "dcloop.sp", "control.sp",
+                            "booster.sp", "booster_filter.sp")]
 TESTBENCH = os.path.join(ROOT, "benches", "model", "tb_model.sv")
 MODEL_FOLDER = os.path.join(ROOT, "model")
 COMMITTED_PACKAGE = "carlimo_params.sv"
@@ -35,6 +38,36 @@ PHOTODIODE_C = 0.5e-12
 # unit intervals come out of the same code as the transistor eye.
 FAST_TIME_SCALE = 0.5
 EYE_INPUTS_UA = (20.0, 1000.0)
+
+# BOOSTER FIXTURE
+# The limiter output that the booster deck applies: each side armed by a
+# step to 100 mV, kept boosting at 40 mV and ended by a ramp of 2 mV/us, the
+# up side's boost long enough for the integrator's pull to settle. The
+# filter deck's boost ends with a step from 100 mV to 0.
+BOOST_STEP_V = 0.1
+BOOST_RAMP_V_PER_S = 2e3
+BOOST_IDLE_S = (0.5e-6, 0.95e-6)
+BOOST_SIDES = {
+    # side: sign, arming step, ramp start, current read over
+    "up": (1.0, 1.0005e-6, 21.001e-6, (19.5e-6, 20.9e-6)),
+    "down": (-1.0, 37.0005e-6, 46.001e-6, (44.5e-6, 45.9e-6)),
+}
+STEP_BACK_S = 7.0005e-6
+
+# ACQUISITION
+# The live-traffic limits, met for good within 100 us of power-up with C_I
+# discharged (traffic at 1 mApp from the start) and of a step from the
+# settled dark state to traffic, in Verilator.
+ACQUISITION_US = 100.0
+EYE_LIMIT_V = 0.2
+JITTER_LIMIT_S = 200e-12
+SCENARIOS = (
+    # name, peak-to-peak input in uA, C_I discharged at the start
+    ("power_up", 1000.0, True),
+    ("dark_to_20ua", 20.0, False),
+    ("dark_to_1000ua", 1000.0, False),
+)
+TEST_AFTER_POWER_UP_NS = 100e3
 
 
 class BenchError(Exception):
@@ -216,17 +249,17 @@ def parameters(folder):
     p["OutDrop"] = vdd - (outp_dark + outn_dark) / 2
 
     # DC LOOP
-    freq_int, (integrator,) = read_columns(os.path.join(folder, "integrator_ac.txt"), ["i(vctl_c)"], "frequency")
+    freq_int, (integrator,) = read_columns(os.path.join(folder, "integrator_ac.txt"), ["i(vout)"], "frequency")
     _, p["DclFilter"] = single_pole(freq_int, integrator, reference_hz=freq_int[0])
-    diff, (current_int,) = read_columns(os.path.join(folder, "integrator_dc.txt"), ["i(vctl_c)"], "v-sweep")
+    diff, (current_int,) = read_columns(os.path.join(folder, "integrator_dc.txt"), ["i(vout)"], "v-sweep")
     offset = zero_crossing(diff, current_int)
     slope = np.gradient(current_int, diff)
     gm = float(np.interp(offset, diff, slope))
     p.update(DclGm=gm, DclImax=float(np.max(np.abs(current_int))), DclOffset=offset)
-    freq_ctl, (admittance,) = read_columns(os.path.join(folder, "control_ac.txt"), ["i(vctl_f)"], "frequency")
+    freq_ctl, (admittance,) = read_columns(os.path.join(folder, "control_ac.txt"), ["i(vctl)"], "frequency")
     p["DclCi"] = float(np.median(-admittance.imag[freq_ctl <= 1e3] / (2 * math.pi * freq_ctl[freq_ctl <= 1e3])))
 
-    control, (source_current,) = read_columns(os.path.join(folder, "sink_dc.txt"), ["i(vsink_f)"], "v-sweep")
+    control, (source_current,) = read_columns(os.path.join(folder, "sink_dc.txt"), ["i(vsink)"], "v-sweep")
     step = control[1] - control[0]
     if abs(control[0]) > 1e-9 or not vdd - 1.01 * step < control[-1] <= vdd + 1e-9:
         raise BenchError("sink_dc.txt: the control sweep does not run from 0 V to the supply")
@@ -234,6 +267,7 @@ def parameters(folder):
     p["SinkStep"] = float(step)
     p["SinkTable"] = [float(value) for value in sink]
     p["DclCtlDark"] = zero_crossing(control, sink)
+    p.update(booster_parameters(folder))
 
     # TEST BLOCKS
     injected = read_prints(os.path.join(folder, "injector.txt"),
@@ -246,6 +280,85 @@ def parameters(folder):
     return p, fits, reference
 
 
+def crossing_after(time, values, start, level, rising):
+    """First time after start at which values cross level in the given direction, interpolated."""
+    later = time > start
+    above = values > level
+    change = (above[1:] != above[:-1]) & later[1:] & (above[1:] == rising)
+    index = np.flatnonzero(change)
+    if index.size == 0:
+        raise BenchError(f"no {'rise' if rising else 'fall'} through {level:.3g} after {start * 1e6:.3f} us")
+    k = index[0]
+    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+
+
+def booster_parameters(folder):
+    """On currents, thresholds, arming times, filter and pull of the booster.
+
+    A boost ends as soon as the filtered output is back inside, so a slow
+    ramp ends it at the threshold plus the filter's lag (slope times the time
+    constant), and the lock deck's step from 100 mV to 0 ends it after
+    tau ln(100 mV / threshold). The two are solved together. The arming time
+    runs from the filtered output's crossing to the boost. The pull is the
+    integrator's extra sink at the end of the up boost, taken as a
+    first-order rise and decay with the time constant of its decay. The
+    lock's quiet time is the model's own constant.
+    """
+    time, (current, integrator, diff) = read_columns(
+        os.path.join(folder, "booster_tran.txt"), ["i(vctl)", "i(vout)", "v(diff)"], "time")
+    step_time, (step_current, _) = read_columns(
+        os.path.join(folder, "booster_filter.txt"), ["i(vctl)", "v(diff)"], "time")
+
+    def median(values, span):
+        inside = (time >= span[0]) & (time <= span[1])
+        if not np.any(inside):
+            raise BenchError(f"booster: no time points from {span[0] * 1e6:.2f} to {span[1] * 1e6:.2f} us")
+        return float(np.median(values[inside]))
+
+    p = {}
+    ends = {}
+    for side, (sign, arming, ramp, window) in BOOST_SIDES.items():
+        level = median(current, window)
+        if sign * level < 20e-9:
+            raise BenchError(f"booster: {level * 1e9:.3g} nA while boosting {side}")
+        if abs(np.interp(ramp, time, current) - level) > 0.1 * abs(level):
+            raise BenchError(f"booster: not boosting {side} when the ramp starts")
+        ends[side] = (crossing_after(time, current, arming, level / 2, sign > 0),
+                      crossing_after(time, current, ramp, level / 2, sign < 0))
+        p["BoostUp" if sign > 0 else "BoostDown"] = sign * level
+    half = p["BoostUp"] / 2
+    first_end = crossing_after(step_time, step_current, STEP_BACK_S, half, False)
+
+    tau = 200e-9
+    for _ in range(20):
+        thresholds = {}
+        for side, (sign, _, _, _) in BOOST_SIDES.items():
+            thresholds[side] = float(np.interp(ends[side][1], time, diff)) + sign * BOOST_RAMP_V_PER_S * tau
+            if not 0 < sign * thresholds[side] < BOOST_STEP_V:
+                raise BenchError(f"booster: {side} threshold {thresholds[side] * 1e3:.1f} mV")
+        tau = (first_end - STEP_BACK_S) / math.log(BOOST_STEP_V / thresholds["up"])
+    p["BoostFilter"] = 1 / (2 * math.pi * tau)
+
+    for side, (sign, arming, _, _) in BOOST_SIDES.items():
+        name = "Up" if sign > 0 else "Down"
+        crossing = tau * math.log(BOOST_STEP_V / (BOOST_STEP_V - sign * thresholds[side]))
+        arm = ends[side][0] - arming - crossing
+        if arm <= 0:
+            raise BenchError(f"booster: the {side} side boosts {-arm * 1e9:.0f} ns before its threshold")
+        p[f"BoostThreshold{name}"] = thresholds[side]
+        p[f"BoostArm{name}"] = arm
+
+    idle = median(integrator, BOOST_IDLE_S)
+    start, end = ends["up"]
+    pulled = idle - median(integrator, (end - 0.3e-6, end - 0.05e-6))
+    if pulled < 1e-9:
+        raise BenchError(f"booster: the integrator sinks {pulled * 1e9:.2f} nA more at the end of the up boost")
+    decay = crossing_after(time, idle - integrator, end, pulled / math.e, False) - end
+    p["BoostPull"] = pulled / (1 - math.exp(-(end - start) / decay))
+    p["BoostPullTime"] = decay
+    return p
+
+
 # PARAMETER PACKAGE
 GROUPS = (
     ("TIA", ["TiaRf", "TiaA0", "TiaTau", "TiaCin", "PhotodiodeC", "TiaOutLow", "TiaOutHigh"]),
@@ -254,6 +367,8 @@ GROUPS = (
                        "Lim3Gain", "Lim3Pole", "Lim3Swing", "Lim4Gain", "Lim4Pole", "Lim4Swing"]),
     ("DRIVER", ["DrvGain", "DrvPole", "DrvSwing", "OutDrop"]),
     ("DC LOOP", ["DclFilter", "DclGm", "DclImax", "DclOffset", "DclCi", "DclCtlDark", "DclVdd"]),
+    ("ACQUISITION BOOSTER", ["BoostFilter", "BoostUp", "BoostDown", "BoostThresholdUp", "BoostThresholdDown",
+                             "BoostArmUp", "BoostArmDown", "BoostPull", "BoostPullTime"]),
     ("TEST BLOCKS", ["InjBigPos", "InjBigNeg", "InjSmallPos", "InjSmallNeg", "CmpOffset"]),
 )
 
@@ -286,21 +401,37 @@ def run(command, folder, log_name):
         raise BenchError(f"{command[0]} failed, see {os.path.join(folder, log_name)}")
 
 
-def compile_model(folder, package):
+def model_sources(package):
     """The corner's package, then every other model file, as the sequencer bench compiles them."""
     blocks = sorted(name for name in os.listdir(MODEL_FOLDER) if name.endswith(".sv") and name != COMMITTED_PACKAGE)
-    sources = [package] + [os.path.join(MODEL_FOLDER, name) for name in blocks]
-    sources += [SEQUENCER, TESTBENCH]
-    run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp", "-s", "tb_model"] + sources, folder, "iverilog.log")
+    return [package] + [os.path.join(MODEL_FOLDER, name) for name in blocks] + [SEQUENCER, TESTBENCH]
+
+
+def compile_model(folder, package):
+    """Verilator with one make job, as Icarus takes minutes over the runs of 100 us.
+
+    At -O3 the runs of 100 us take about half the time of Verilator's own
+    -Os, for some 6 s more of compiling.
+    """
+    run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-MAKEFLAGS", "OPT_FAST=-O3",
+         "-MAKEFLAGS", "OPT_GLOBAL=-O3", "--top-module", "tb_model", "--Mdir", "verilator", "-o", "tb_model"]
+        + model_sources(package), folder, "verilator.log")
+
+
+def run_model(folder, name, options):
+    """One run of the compiled model; returns its log."""
+    run([os.path.join(folder, "verilator", "tb_model")] + [f"+{key}={value}" for key, value in options.items()],
+        folder, name + ".log")
+    with open(os.path.join(folder, name + ".log")) as log:
+        text = log.read()
+    if "tb_model complete" not in text:
+        raise BenchError(f"{name}: the model run stopped early")
+    return text
 
 
 def simulate(folder, name, options):
     waveform = name + ".txt"
-    run(["vvp", "-n", "model.vvp", f"+waveform={waveform}"] + [f"+{key}={value}" for key, value in options.items()],
-        folder, name + ".log")
-    with open(os.path.join(folder, name + ".log")) as log:
-        if "tb_model complete" not in log.read():
-            raise BenchError(f"{name}: the model run stopped early")
+    run_model(folder, name, {"waveform": waveform, **options})
     data = np.loadtxt(os.path.join(folder, waveform), skiprows=1)
     if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
         raise BenchError(f"{name}: unreadable model output")
@@ -334,13 +465,86 @@ def largest_error_db(model, transistors):
     return max(abs(20 * math.log10(abs(m) / abs(t))) for m, t in zip(model, transistors))
 
 
-def write_stimulus(folder, ipp_ua):
-    """The live-traffic photocurrent as time and current pairs for the model's testbench."""
-    stimulus = f"stimulus_{ipp_ua:.0f}ua.txt"
+def write_stimulus(folder, ipp_ua, periods=1, from_dark=False):
+    """The live-traffic photocurrent as time and current pairs for the model's testbench.
+
+    From dark, the current is zero until the first edge of the lead-in.
+    """
+    ipp = ipp_ua * 1e-6
+    stimulus = f"stimulus_{ipp_ua:.0f}ua{'_from_dark' if from_dark else ''}.txt"
     with open(os.path.join(folder, stimulus), "w") as handle:
-        for t, current in prbs.pwl_points(ipp_ua * 1e-6):
+        for t, current in prbs.pwl_points(ipp, periods, -prbs.average(ipp) if from_dark else 0.0):
             handle.write(f"{t:.9e} {current:.9e}\n")
     return stimulus
+
+
+# ACQUISITION
+def record_options(name):
+    first_bit_ps = round(prbs.FIRST_BIT_TIME * 1e12)
+    return {"record": name, "pattern": "".join(str(bit) for bit in prbs.PATTERN), "first_bit_ps": first_bit_ps}
+
+
+def read_record(folder, name):
+    """Period figures (eye on the step grid, its offset, duty cycle, ctl, boost, lock) and zero crossings of a run."""
+    path = os.path.join(folder, name + "_periods.txt")
+    try:
+        periods = np.loadtxt(path, ndmin=2)
+        crossings = np.loadtxt(os.path.join(folder, name + "_crossings.txt"), ndmin=1) * 1e-12
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{name}: unreadable record ({error})")
+    if periods.shape[0] < 2 or periods.shape[1] != 7 or not np.all(np.isfinite(periods)):
+        raise BenchError(f"{path}: short or unreadable")
+    if np.any(periods[:, 0] != np.arange(periods.shape[0])):
+        raise BenchError(f"{path}: periods missing")
+    return periods, crossings
+
+
+def period_jitter(crossings, start, offset):
+    """Peak-to-peak jitter of one period, with its window placed as the eye script places it."""
+    unit = prbs.UNIT_INTERVAL
+    first = start + offset
+    rough = crossings[(crossings >= first - unit) & (crossings <= first + (prbs.PERIOD_BITS - 1) * unit)]
+    if rough.size == 0:
+        return math.inf
+    phase, length = eye.folded_arc(rough)
+    centre = phase + length / 2
+    latency = centre + unit * round((offset - unit / 2 - centre) / unit)
+    begin = start + latency - unit / 2
+    found = crossings[(crossings >= begin) & (crossings <= begin + prbs.PERIOD_BITS * unit)]
+    if found.size == 0:
+        return math.inf
+    return eye.folded_arc(found)[1]
+
+
+def acquisition(folder, name):
+    """Time in us from the start of the run to the first period after which every period meets the limits.
+
+    None if the last period fails.
+    """
+    periods, crossings = read_record(folder, name)
+    period_s = prbs.PERIOD_BITS * prbs.UNIT_INTERVAL
+    starts = prbs.FIRST_BIT_TIME + period_s * periods[:, 0]
+    jitter = np.array([period_jitter(crossings, start, offset * 1e-12)
+                       for start, offset in zip(starts, periods[:, 2])])
+    meets = (periods[:, 1] >= EYE_LIMIT_V) & (jitter <= JITTER_LIMIT_S)
+    print(f"model_bench: {name} last period eye {periods[-1, 1] * 1e3:.1f} mV, jitter {jitter[-1] * 1e12:.1f} ps,"
+          f" duty {periods[-1, 3]:.2f} %, ctl {periods[-1, 4]:.4f} V", file=sys.stderr)
+    if not meets[-1]:
+        return None
+    failing = np.flatnonzero(~meets)
+    settled = starts[failing[-1] + 1] if failing.size else starts[0]
+    return settled * 1e6
+
+
+def test_flags(log):
+    """TPASS and TDONE as the testbench printed them at the end of the production test."""
+    flags = []
+    for name in ("tpass", "tdone"):
+        match = re.search(rf"^{name} = ([01])$", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"the production test after power-up printed no {name}")
+        flags.append(int(match.group(1)))
+    return flags
 
 
 def model_eye(folder, vdd, ipp_ua, stimulus, time_scale):
@@ -383,8 +587,9 @@ def link(target, name, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Parameters of the real-number model from block simulations at one corner, "
-                    "and the model's gain against the transistors'.")
+        description="Parameters of the real-number model from block simulations at one corner, the model's "
+                    "gain against the transistors', its eyes, its acquisition and the production test after "
+                    "power-up.")
     parser.parse_args(argv)
 
     try:
@@ -392,7 +597,7 @@ def main(argv=None):
                    if not os.environ.get(name)]
         if missing:
             raise BenchError(f"{', '.join(missing)} not set")
-        for tool in ("ngspice", "iverilog", "vvp"):
+        for tool in ("ngspice", "verilator"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found")
         corner = os.environ["SIGNOFF_CORNER"]
@@ -423,6 +628,21 @@ def main(argv=None):
         eyes = [model_eye(folder, p["DclVdd"], ipp, stimulus, 1.0) for ipp, stimulus in zip(EYE_INPUTS_UA, stimuli)]
         fast_eyes = [model_eye(folder, p["DclVdd"], ipp, stimulus, FAST_TIME_SCALE)
                      for ipp, stimulus in zip(EYE_INPUTS_UA, stimuli)]
+
+        # ACQUISITION AND THE PRODUCTION TEST AFTER POWER-UP
+        periods = math.ceil(ACQUISITION_US * 1e-6 / (prbs.PERIOD_BITS * prbs.UNIT_INTERVAL)) + 1
+        traffic = {ipp: write_stimulus(folder, ipp, periods, from_dark=True)
+                   for ipp in sorted({ipp for _, ipp, _ in SCENARIOS})}
+        acquired = {}
+        for name, ipp, power_up in SCENARIOS:
+            run_model(folder, name, {
+                "stimulus": traffic[ipp], "power_up": int(power_up), "vdd": p["DclVdd"],
+                "stop_ns": ACQUISITION_US * 1e3, **record_options(name)})
+            acquired[name] = acquisition(folder, name)
+        log = run_model(folder, "prodtest_after_power_up", {
+            "power_up": 1, "test_ns": TEST_AFTER_POWER_UP_NS, "vdd": p["DclVdd"],
+            **record_options("prodtest_after_power_up")})
+        tpass, tdone = test_flags(log)
     except BenchError as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
@@ -435,6 +655,24 @@ def main(argv=None):
     print(f"jitter_ps = {max(eyes[0][1], eyes[1][1]) * prbs.UNIT_INTERVAL * 1e12:.2f}")
     print(f"eye_2g5_mv = {min(fast_eyes[0][0], fast_eyes[1][0]):.1f}")
     print(f"jitter_2g5_ui = {max(fast_eyes[0][1], fast_eyes[1][1]):.4f}")
+    print(f"boost_up_ua = {p['BoostUp'] * 1e6:.4f}")
+    print(f"boost_down_na = {p['BoostDown'] * 1e9:.2f}")
+    print(f"boost_threshold_up_mv = {p['BoostThresholdUp'] * 1e3:.2f}")
+    print(f"boost_threshold_down_mv = {p['BoostThresholdDown'] * 1e3:.2f}")
+    print(f"boost_arm_up_us = {p['BoostArmUp'] * 1e6:.3f}")
+    print(f"boost_arm_down_us = {p['BoostArmDown'] * 1e6:.3f}")
+    print(f"boost_filter_ns = {1e9 / (2 * math.pi * p['BoostFilter']):.1f}")
+    print(f"boost_pull_na = {p['BoostPull'] * 1e9:.2f}")
+    print(f"boost_pull_us = {p['BoostPullTime'] * 1e6:.3f}")
+    for name, time_us in acquired.items():
+        if time_us is None:
+            print(f"model_bench: {name}: the live-traffic limits are not met at the end of the"
+                  f" {ACQUISITION_US:.0f} us run", file=sys.stderr)
+        else:
+            print(f"acquisition_{name}_us = {time_us:.2f}")
+    if all(time_us is not None for time_us in acquired.values()):
+        print(f"acquisition_us = {max(acquired.values()):.2f}")
+    print(f"test_pass_after_power_up = {int(tpass == 1 and tdone == 1)}")
     return 0
 
 

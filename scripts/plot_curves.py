@@ -8,6 +8,8 @@ import sys
 
 import numpy
 
+import prbs
+
 # FILES THE BENCHES WRITE
 AC_RESPONSE = ("ac_response.txt", ("frequency", "transimpedance", "gain"))
 INPUT_NOISE = ("input_noise.txt", ("frequency", "inoise_spectrum"))
@@ -15,6 +17,11 @@ CUTOFF_COLUMNS = ("frequency", "gain")
 CUTOFF_NAME = re.compile(r"^cutoff_(.+)\.txt$")
 PRODTEST = ("prodtest.txt", ("time", "tck", "tmode", "hold", "inj_en", "inj_pos", "inj_big",
                              "dout", "cmp", "tpass", "tdone"))
+
+# The model bench's period records: power-up at 1 mApp and the dark power-up
+# ahead of the production test
+ACQUISITION = ("model/power_up_periods.txt", "model/prodtest_after_power_up_periods.txt")
+PERIOD_COLUMNS = ("period", "eye_v", "offset_ps", "duty_pct", "ctl_v", "boost", "locks")
 
 # CORNERS
 CORNER_ORDER = ("tt", "slow", "slow_cold", "fast")
@@ -109,6 +116,28 @@ def read_prodtest(path):
     if table["tck"].max() <= 0:
         raise CurveError(f"{path}: TCK never rises")
     return table
+
+
+def read_periods(path):
+    """A model record of one line per PRBS7 period, with its time in us added."""
+    if not os.path.isfile(path):
+        raise CurveError(f"{path}: no such file")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise CurveError(f"{path}: not numeric")
+    if data.shape[0] < 2 or data.shape[1] != len(PERIOD_COLUMNS) or not numpy.all(numpy.isfinite(data)):
+        raise CurveError(f"{path}: short, ragged or non-finite")
+    if numpy.any(data[:, 0] != numpy.arange(data.shape[0])):
+        raise CurveError(f"{path}: periods missing")
+    table = {name: data[:, index] for index, name in enumerate(PERIOD_COLUMNS)}
+    period = prbs.PERIOD_BITS * prbs.UNIT_INTERVAL
+    table["time_us"] = (prbs.FIRST_BIT_TIME + period * (table["period"] + 1)) * 1e6
+    return table
+
+
+def read_acquisition(folder):
+    return tuple(read_periods(os.path.join(folder, name)) for name in ACQUISITION)
 
 
 def spice_number(text):
@@ -262,7 +291,33 @@ def plot_prodtest(plot, corners, heading, output):
     save(figure, output)
 
 
+def plot_acquisition(plot, corners, heading, output):
+    figure, (control, duty) = plot.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE, dpi=DPI)
+    for index, (corner, (light, dark)) in enumerate(corners):
+        colour = corner_colour(index)
+        control.plot(light["time_us"], light["ctl_v"], color=colour, linewidth=1, label=f"{corner}, 1 mApp")
+        control.plot(dark["time_us"], dark["ctl_v"], color=colour, linewidth=0.8, linestyle="--",
+                     label=f"{corner}, dark")
+        duty.plot(light["time_us"], light["duty_pct"], color=colour, linewidth=1, label=corner)
+    control.set_ylabel("ctl (V)")
+    control.set_title(heading, fontsize=9)
+    control.grid(True, linewidth=0.3)
+    control.legend(fontsize=6, ncol=2, loc="lower right")
+    duty.axhline(100.0 * sum(prbs.PATTERN) / prbs.PERIOD_BITS, color="black", linewidth=0.6, linestyle=":")
+    duty.set_ylim(40, 100)
+    duty.set_xlim(0, max(light["time_us"][-1] for _, (light, _) in corners))
+    duty.set_xlabel("time after power-up (us)")
+    duty.set_ylabel("duty cycle at 1 mApp (%)")
+    duty.grid(True, linewidth=0.3)
+    figure.tight_layout(h_pad=0.3)
+    save(figure, output)
+
+
 # CURVES
+def read_acquisition_corners(runs):
+    return [(corner, read_acquisition(folder)) for corner, folder in corner_folders(runs)]
+
+
 def read_ac_corners(runs):
     return read_corners(runs, AC_RESPONSE[0], read_ac_response)
 
@@ -296,6 +351,7 @@ CURVES = {
     "noise": (read_noise_corners, "Input-referred noise current", plot_noise),
     "cutoff": (read_cutoff_corners, "Lower cutoff of the DC loop", plot_cutoff),
     "prodtest": (read_prodtest_corners, "Production test", plot_prodtest),
+    "acquisition": (read_acquisition_corners, "Acquisition from power-up with C_I discharged", plot_acquisition),
 }
 
 

@@ -50,22 +50,25 @@ def average(ipp):
     return (ones * one + (PERIOD_BITS - ones) * zero) / PERIOD_BITS
 
 
-def pwl_points(ipp, periods=1, start_offset=0.0):
+def pwl_points(ipp, periods=1, start_offset=0.0, delay=0.0):
     """Corner points (time, current) of the stimulus, from t = 0 to the end of the tail.
 
     Before the lead-in the current sits at the average plus start_offset, so a
-    non-zero offset starts the DC loop away from its operating point.
+    non-zero offset starts the DC loop away from its operating point. A delay
+    holds the input dark for that long and shifts the whole stimulus by it.
     """
     zero, one = levels(ipp)
     half_edge = EDGE / 2.0
     points = [(0.0, average(ipp) + start_offset)]
     previous = average(ipp) + start_offset
+    if delay:
+        points = [(0.0, 0.0), (delay - half_edge, 0.0), (delay + half_edge, previous)]
     for index in range(-LEAD_IN_BITS, periods * PERIOD_BITS + TAIL_BITS):
         current = one if bit(index) else zero
         if current != previous:
             boundary = FIRST_BIT_TIME + index * UNIT_INTERVAL
-            points.append((boundary - half_edge, previous))
-            points.append((boundary + half_edge, current))
+            points.append((delay + boundary - half_edge, previous))
+            points.append((delay + boundary + half_edge, current))
             previous = current
     return points
 
@@ -74,7 +77,7 @@ def format_value(value):
     return f"{value:.9e}"
 
 
-def stimulus_text(ipp, generator, periods=1, start_offset=0.0):
+def stimulus_text(ipp, generator, periods=1, start_offset=0.0, delay=0.0):
     zero, one = levels(ipp)
     pattern = "".join(str(b) for b in PATTERN)
     lines = [
@@ -84,12 +87,13 @@ def stimulus_text(ipp, generator, periods=1, start_offset=0.0):
         f"* period from {FIRST_BIT_TIME * 1e9:.1f} ns, {EDGE * 1e12:.0f} ps linear edges.",
         f"* Ipp {ipp * 1e6:.1f} uA, zero {zero * 1e6:.4f} uA, one {one * 1e6:.4f} uA,"
         f" average {average(ipp) * 1e6:.4f} uA.",
+        *([f"* Dark for the first {delay * 1e6:g} us, and every time shifted by that."] if delay else []),
         f"* pattern {pattern}",
         "* The photocurrent leaves the subcircuit at anode and returns at cathode.",
         ".subckt photocurrent anode cathode",
         "iphoto cathode anode pwl(",
     ]
-    for time, current in pwl_points(ipp, periods, start_offset):
+    for time, current in pwl_points(ipp, periods, start_offset, delay):
         lines.append(f"+ {format_value(time)} {format_value(current)}")
     lines.append("+ )")
     lines.append(".ends photocurrent")
@@ -102,6 +106,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=1, help="pattern periods after the lead-in")
     parser.add_argument("--start-offset-ua", type=float, default=0.0,
                         help="current above the average before the lead-in, in uA")
+    parser.add_argument("--delay-us", type=float, default=0.0,
+                        help="dark time before the stimulus, which it shifts, in us")
     parser.add_argument("--output", required=True, help="ngspice include file to write")
     args = parser.parse_args(argv)
 
@@ -115,7 +121,12 @@ def main(argv=None):
         generator += f" --periods {args.periods}"
     if args.start_offset_ua:
         generator += f" --start-offset-ua {args.start_offset_ua:g}"
-    text = stimulus_text(args.ipp_ua * 1e-6, generator, args.periods, args.start_offset_ua * 1e-6)
+    if args.delay_us:
+        if args.delay_us < 1e-3:
+            parser.error("--delay-us must be at least 1 ns")
+        generator += f" --delay-us {args.delay_us:g}"
+    text = stimulus_text(args.ipp_ua * 1e-6, generator, args.periods, args.start_offset_ua * 1e-6,
+                         args.delay_us * 1e-6)
     directory = os.path.dirname(args.output)
     if directory:
         os.makedirs(directory, exist_ok=True)

@@ -107,6 +107,22 @@ class StimulusFileTest(unittest.TestCase):
         mean = np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2) / (stop - start)
         self.assertAlmostEqual(mean / prbs.average(1e-3), 1.0, places=7)
 
+    def test_dark_delay(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = os.path.join(folder.name, "delayed.sp")
+        self.assertEqual(prbs.main(["--ipp-ua", "1000", "--delay-us", "2", "--output", path]), 0)
+        delayed = read_pwl(path)
+        _, plain = self.write(1000)
+        self.assertEqual(delayed[0, 1], 0.0)
+        dark = delayed[delayed[:, 0] < 2e-6 - prbs.EDGE / 2 + 1e-15]
+        np.testing.assert_array_equal(dark[:, 1], 0.0)
+        # after the dark time the stimulus is the plain one shifted by 2 us
+        centres = prbs.FIRST_BIT_TIME + (np.arange(-prbs.LEAD_IN_BITS, 127) + 0.5) * prbs.UNIT_INTERVAL
+        np.testing.assert_allclose(np.interp(centres + 2e-6, delayed[:, 0], delayed[:, 1]),
+                                   np.interp(centres, plain[:, 0], plain[:, 1]), rtol=1e-8)
+        self.assertTrue(np.all(np.diff(delayed[:, 0]) > 0))
+
     def test_edges(self):
         _, points = self.write(20)
         steps = np.diff(points[:, 0])

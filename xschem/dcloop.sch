@@ -230,13 +230,14 @@ T {matched to MPA} 670 160 0 1 0.2 0.2 {}
 T {weak inversion, 80 um2
 for about 1 mV sigma} 430 340 0 0 0.2 0.2 {}
 T {matched to MA} 670 340 0 1 0.2 0.2 {}
-T {about 1.3 uA for the pair} 560 560 0 0 0.2 0.2 {}
+T {about 2.0 uA for the pair (tt)} 560 560 0 0 0.2 0.2 {}
 T {matched to MOA2} 890 160 0 0 0.2 0.2 {}
 T {matched to MOA1} 890 340 0 0 0.2 0.2 {}
 T {128 um2, its slow pole
 sits below every crossover} 870 700 0 1 0.2 0.2 {}
 T {second half of the copy} 1090 160 0 0 0.2 0.2 {}
-T {two in series, a 1:300 copy,
+T {two in series, 1:607 of MPA by W/L,
+1:358 in current at balance (tt);
 13.4 um2 a device: offset against
 the pole at their midpoint} 1090 340 0 0 0.2 0.2 {}
 T {cascode holds MNO near MND's
@@ -265,3 +266,30 @@ T {1 pF, a 1.6 MHz pole} 2210 740 0 1 0.2 0.2 {}
 T {off copy of MPED for the dummy} 2610 160 0 0 0.2 0.2 {}
 T {off copy of MS for the dummy} 2610 340 0 0 0.2 0.2 {}
 T {The integrator output sits on C_I and the sink gate. Its mirrors let that node swing from about 0.3 V to VDD - 0.3 V.} -40 840 0 0 0.25 0.25 {}
+C {booster.sym} 1000 1100 0 0 {name=xbst}
+C {lab_pin.sym} 860 1060 0 0 {name=l101 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 860 1100 0 0 {name=l102 sig_type=std_logic lab=ln}
+C {lab_pin.sym} 860 1140 0 0 {name=l103 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1140 1060 0 1 {name=l104 sig_type=std_logic lab=ctl}
+C {lab_pin.sym} 1140 1100 0 1 {name=l105 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1140 1140 0 1 {name=l106 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1140 1160 0 1 {name=l111 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 960 1220 0 0 {name=l107 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1040 1220 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 960 0 0 {name=l109 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1060 960 0 1 {name=l110 sig_type=std_logic lab=vdd}
+N 860 1060 880 1060 {}
+N 860 1100 880 1100 {}
+N 860 1140 880 1140 {}
+N 1120 1060 1140 1060 {}
+N 1120 1100 1140 1100 {}
+N 1120 1140 1140 1140 {}
+N 1120 1160 1140 1160 {}
+N 960 1200 960 1220 {}
+N 1040 1200 1040 1220 {}
+N 1000 960 1000 1000 {}
+N 1060 960 1060 1000 {}
+T {acquisition booster: 1 uA into ctl, or 47 nA out,
+once the limiter output has stood beyond 25 mV for 2.5 us;
+it shorts fp to fn while it acts, and
+charges nd while it raises ctl} 1180 1060 0 0 0.2 0.2 {}

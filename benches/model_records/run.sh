@@ -9,9 +9,9 @@ case ${1:-} in
         options=(+ipp=20e-6 +start_offset=3e-6 +periods=20000)
         dark_periods=0 ;;
     acquisition)
-        # C_I discharged and no light for 20 us, then 1 mApp to 20.3 ms
+        # C_I discharged and no light for 20 us, then 1 mApp to 2 ms
         dark_periods=197
-        options=(+ipp=1e-3 +at_control=1 +start_control=0 +dark_periods=$dark_periods +periods=199803) ;;
+        options=(+ipp=1e-3 +at_control=1 +start_control=0 +dark_periods=$dark_periods +periods=19488) ;;
     *)
         echo "usage: $0 settling|acquisition" >&2
         exit 2 ;;
@@ -35,8 +35,9 @@ sources+=(rtl/test_sequencer.sv benches/model_records/tb_model_records.sv)
 
 # BUILD
 rm -rf "$out/obj_$record"
-if ! verilator --binary --timing -j 2 -MAKEFLAGS OPT_FAST=-O2 --top-module tb_model_records \
-        --Mdir "$out/obj_$record" -o tb_model_records "${sources[@]}" >"$out/$record.build.log" 2>&1; then
+if ! verilator --binary --timing -j 2 -MAKEFLAGS OPT_FAST=-O3 -MAKEFLAGS OPT_GLOBAL=-O3 \
+        --top-module tb_model_records --Mdir "$out/obj_$record" -o tb_model_records "${sources[@]}" \
+        >"$out/$record.build.log" 2>&1; then
     cat "$out/$record.build.log" >&2
     echo "model_records: Verilator build failed" >&2
     exit 1

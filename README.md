@@ -2,7 +2,7 @@
 
 Carlimo is a 1.25 Gb/s optical receiver front end in SKY130, built as a hard macro for a fibre-link transceiver. It takes 20 uA to 1 mA peak-to-peak of photodiode current and drives a limited NRZ signal of about 300 mVpp differential, back-terminated in 50 ohm, to the clock-and-data-recovery block. It runs from one 1.71 V to 1.89 V supply over -40 C to 85 C. A test mode lets a wafer-probe tester check the whole chain at 50 MHz with no light.
 
-A shunt-feedback TIA turns the photocurrent into a voltage, and a matched dummy TIA gives the reference side. A resistor-loaded buffer makes the pair differential, four modified Cherry-Hooper cells limit it, and a CML driver sends it off the macro. The Cherry-Hooper cells carry an extra load on the input pair's drains, which takes two thirds of that pair's current, so the feedback resistor around the second pair carries little DC and the gain no longer costs headroom. A DC-cancellation loop senses the limiter output through an RC low-pass, integrates it on 25 pF and sinks the average photocurrent at IN through a current-limited device. A sequencer, clocked by the tester, freezes the loop, steps a current injector at IN and reads the driver output through a static comparator.
+A shunt-feedback TIA turns the photocurrent into a voltage, and a matched dummy TIA gives the reference side. A resistor-loaded buffer makes the pair differential, four modified Cherry-Hooper cells limit it, and a CML driver sends it off the macro. The Cherry-Hooper cells carry an extra load on the input pair's drains, which takes two thirds of that pair's current, so the feedback resistor around the second pair carries little DC and the gain no longer costs headroom. A DC-cancellation loop senses the limiter output through an RC low-pass, integrates it on 25 pF and sinks the average photocurrent at IN through a current-limited device. An acquisition booster beside the integrator sources 1 uA into the 25 pF once the limited output's filtered average has stood above 25 mV for 2.5 us (and sinks 47 nA below -25 mV), so the loop takes a new average in tens of microseconds where the integrator alone needs milliseconds. A sequencer, clocked by the tester, freezes the loop, steps a current injector at IN and reads the driver output through a static comparator.
 
 ```
              IN  +-----------+
@@ -11,7 +11,7 @@ A shunt-feedback TIA turns the photocurrent into a voltage, and a matched dummy 
               |  +-----------+  |   +-----+   +----+----+----+----+ | +------------+  100 ohm diff
               |  | TIA dummy |--+                                   |       |
               |  +-----------+                                      |  +----------+
-              |<-- sink <-- integrator (C_I, hold) <-- RC <----------+  | test_cmp |--> CMP
+              |<-- sink <-- integrator, booster (C_I) <-- RC <-------+  | test_cmp |--> CMP
               |<-- injector <-- sequencer (TCK 50 MHz) <---------------+----------+
 ```
 
