@@ -83,6 +83,9 @@ xrdmped in xdut.xdc.vbp_quiet vdd vdd replica_p w=8 l=0.5 mult=4
 
 .control
 set num_threads=1
+* The loop's gain makes 0.1 mV on ctl worth tens of millivolts at the output,
+* so the operating point is solved to about 10 uV, not to 0.1 %.
+option reltol=1e-5
 set nodes = ( in outp outn cmp xdut.vbn xdut.vbp xdut.tia_out xdut.dummy_in xdut.dummy_out )
 set nodes = ( $nodes xdut.s2d_p xdut.s2d_n xdut.lim1_p xdut.lim1_n xdut.lim2_p xdut.lim2_n )
 set nodes = ( $nodes xdut.lim3_p xdut.lim3_n xdut.lim_p xdut.lim_n )

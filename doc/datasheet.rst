@@ -83,15 +83,35 @@ with the schematic run beside it.
 Start-up and settling
 ---------------------
 
-The DC loop's integrator slews at about 0.2 mV/us, so the loop needs
-milliseconds to take a new average. On the model at tt, with C_I discharged
-at power-up, 1 mApp traffic holds OUTP high until the sink reaches the zero
-level's current: the eye opens after 4.2 ms, and the duty cycle comes within
-1 point of the pattern's after 10.4 ms (``make model-acquisition``). At
-20 uApp a duty-cycle error decays with a time constant of 97 us
-(``make model-settling``), and the loop settles at 50.0 %, where the limited
-output's mean is zero. On transistors, recovery from C_I at the supply rail
-takes about 6.5 ms at slow_cold (``dc_loop_recovery``).
+The DC loop's integrator slews at about 0.2 mV/us, so on its own it would
+need milliseconds to take a new average. An acquisition booster beside it
+watches the limited output through its own 200 ns filter. Once that average
+has stood beyond +25 mV (about 4 duty points) for its arming time of 2 to
+4 us, the booster sources 1 uA into C_I; beyond -25 mV it sinks 47 nA. While
+it acts, the integrator's inputs are shorted so that the integrator idles,
+and the boost stops as soon as the average is back inside. A lock then keeps
+the booster from arming again until the output has stayed inside both
+thresholds for about 7 us, so it acts once for each change of input and
+never on the loop's own settling. HOLD gates it off, and its output devices
+leak at most a few picoamperes into C_I while it is off.
+
+After a power-up in the dark with C_I discharged, the loop reaches its dark
+operating point within 30 to 45 us on the extracted core at the four corners
+(``dark_power_up``). On the model with each corner's booster figures, the
+live-traffic limits hold from 21 to 34 us after a power-up with 1 mApp at
+the input, and 6 to 14 us after a step from dark to 20 uApp or to 1 mApp
+(``acquisition_model``). The booster stops at its threshold, so the last few
+duty points are left to the integrator: at 20 uApp a duty-cycle error decays
+with a time constant near 0.1 ms (``make model-settling``), and at 1 mApp
+within milliseconds. The loop settles at 50.0 %, where the limited output's
+mean is zero. On transistors, recovery from C_I at the supply rail takes
+about 0.6 ms at slow_cold, where the down side walks ctl down at 1.7 mV/us.
+
+A change of input that arrives while the lock is set is left to the
+integrator. After a dark power-up the lock clears only once the loop has
+settled, so light that arrives between about 27 and 62 us after the supply
+comes up takes milliseconds to be acquired (model, tt). Light present at
+power-up, or arriving after that window, is acquired within the times above.
 
 Production test
 ---------------
@@ -113,11 +133,10 @@ cycles      hold  inj_en    injector                 comparator read at the last
 37          0     0         off                      TPASS and TDONE rise
 ==========  ====  ========  =======================  ================================
 
-The DC loop must be at its dark level before the test starts. After
-power-up, with C_I discharged, the pedestal's 40 uA flows into IN until ctl
-has slewed there (about 3.5 ms at tt on the model), and a test started
-earlier reads the -5 uA step high and fails. The record ran at tt only, so
-the tester's wait after power-up should keep a margin over 3.5 ms.
+The DC loop must be at its dark level before the test starts. The tester
+waits 100 us after the supply comes up before it raises TMODE: on the model
+with each corner's block figures, a test started 100 us after a power-up with
+C_I discharged passes (``model_test_after_power_up``).
 
 The injector is enabled in the hold cycle, a cycle before its first step, so
 the kick on the bias line that its switch-on gives has settled before the
@@ -138,7 +157,7 @@ block                  equations
 TIA                    input node (C_PD + C_IN) and core amplifier (A0, one pole) closed by RF, output clipped
 buffer, limiter cells  a gain, a tanh limit and one pole each
 driver                 the same, with the output common mode below VDD
-DC loop                ripple filter, integrator of Gm over C_I with a tanh limit and hold, sink current tabulated against the control voltage
+DC loop                ripple filter, integrator of Gm over C_I with a tanh limit and hold, booster (own filter, two thresholds, arming times, up and down currents, locks), sink current tabulated against the control voltage
 injector               +-200 uA and +-5 uA at IN
 comparator             sign of OUTP - OUTN against its offset
 =====================  ===================================================================

@@ -355,10 +355,11 @@ that are built later name the work that will cover them.
      - The booster senses the limited output through a low-pass slower than
        any run of identical bits in traffic, acts down to a few duty points,
        and is off inside the dark loop's linear window.
-     - The acquisition booster, not built yet: an acquisition row on the
-       model at every corner (power-up, dark to 20 uApp, dark to 1 mApp) and
-       a dark power-up on transistors at every corner and crossing with no
-       limit cycle.
+     - ``acquisition_model`` on the model at every corner (power-up at
+       1 mApp, dark to 20 uApp, dark to 1 mApp), ``dark_power_up`` on
+       transistors at every corner and ``crossing_dark_power_up`` at each
+       crossing, and one transistor run of traffic acquisition at tt
+       (section "Acquisition booster").
    * - 10
      - The booster's off current adds straight to the integrator's 4 to
        7 nA. At 1 % of a 0.5 uA booster (5 nA) ctl cannot be held at slow,
@@ -369,10 +370,10 @@ that are built later name the work that will cover them.
      - A hard-off output switch, gated off by HOLD, with at most 50 pA off
        current at fast_hot_low. The offset rows judge the loop with the
        booster in it.
-     - The acquisition booster, not built yet: an off-current row at
-       fast_hot_low (printed at every corner), and ``output_offset``,
-       ``output_offset_systematic``, ``dcloop_offset`` and
-       ``dcloop_offset_corners`` run with the booster in the netlist.
+     - ``booster_off_current`` at every corner and
+       ``crossing_booster_off_current`` at fast_hot_low, and
+       ``output_offset``, ``output_offset_systematic``, ``dcloop_offset``
+       and ``dcloop_offset_corners`` with the booster in the drawn DC loop.
    * - 11
      - A full pedestal subtraction clips the RSSI dark output at zero. The
        nulling current has either sign (22 uA at 3 sigma), so half of the
@@ -392,8 +393,8 @@ that are built later name the work that will cover them.
      - The budget names each measured figure with the run that made it.
        Traffic acquisition becomes a model row, and transistors run only the
        dark power-up in CI, with one traffic run at tt as a make target.
-     - The CI wall time of the drawn signal path in the README, with what
-       else ran beside it; the acquisition rows when the booster is built.
+     - The CI wall time in the README, with what else ran beside it;
+       ``acquisition_model`` and ``dark_power_up``.
    * - 13
      - The macro was never drawn or checked as one piece. With the sequencer
        apart from the analog core, the joins, the tester pins and the

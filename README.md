@@ -92,9 +92,9 @@ The CI run of commit 68fc554 on a clean clone with an empty HOME took 1188 s (19
 
 Known limits, which no row of the specification covers:
 
-- The DC loop slews at about 0.2 mV/us on C_I, so recovery from C_I at the supply rail takes about 6.5 ms at slow_cold (`dc_loop_recovery`). After power-up with C_I discharged, 1 mApp traffic opens the eye after 4.2 ms and brings the duty cycle within 1 point of the pattern's after 10.4 ms (`make model-acquisition`, model at tt).
-- In traffic the limited output changes the loop's input only through edge timing. At 20 uApp a duty-cycle error decays with a time constant near 0.1 ms on the model (`make model-settling`), and the loop settles where the limited output's mean is zero, 50.0 %, which is 0.39 points below the PRBS7 pattern's own 50.39 %.
-- The production test must start with the DC loop at its dark level. Right after power-up the pedestal's 40 uA flows into IN, and on the model a test started then fails its -5 uA step, so the tester waits for the loop (about 3.5 ms at tt) before it raises TMODE.
+- The acquisition booster stops at its threshold, about 4 duty points, and leaves the rest to the integrator. At 20 uApp a duty-cycle error decays with a time constant near 0.1 ms on the model (`make model-settling`), and at 1 mApp the last few points take milliseconds (`make model-acquisition`). The loop settles where the limited output's mean is zero, 50.0 %, which is 0.39 points below the PRBS7 pattern's own 50.39 %.
+- A change of input that arrives while the booster's lock is set is left to the integrator. After a dark power-up the lock clears once the loop has settled, so light that arrives between about 27 and 62 us after the supply comes up takes milliseconds to be acquired (model, tt). A lock that clears on its own acquired that light, but the loop's operating point then failed to converge in the offset benches (design failures document).
+- The tester waits 100 us after power-up before it starts the production test; on the model a test started then passes at every corner.
 - vbp sits 4 % low at slow_cold (pending list).
 
 ## Pins
@@ -123,8 +123,8 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 
 - `make schematic-results` runs every bench on the schematics, and `make results` turns it and the last `make test` into the Results document.
 - `make datasheet` writes the datasheet's electrical table from the last `make test`, and `make plots` draws its curves and the layouts.
-- `make model-params` renews the model's committed typical parameters, and `make model-settling` and `make model-acquisition` run the two long records on the model in Verilator (about 10 minutes and 1.5 hours of one core).
-- `make optable` writes the operating-point tables at the four corners and three crossings, and `make settling` runs the duty-cycle settling on transistors (about an hour of one core).
+- `make model-params` renews the model's committed typical parameters, and `make model-settling` and `make model-acquisition` run the two long records on the model in Verilator (a few minutes of one core each).
+- `make optable` writes the operating-point tables at the four corners and three crossings, `make settling` runs the duty-cycle settling on transistors (about an hour of one core), and `make acquisition` a power-up with 1 mApp traffic on transistors at tt (about an hour of one core).
 
 ## Tools
 
@@ -137,7 +137,7 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 
 | folder | contents |
 |---|---|
-| xschem/ | cells: bias, tia, tia_pair (main and dummy TIA), s2d, cherry_hooper, limiter (four Cherry-Hooper cells), dcloop, cml_driver, test_inj, test_cmp |
+| xschem/ | cells: bias, tia, tia_pair (main and dummy TIA), s2d, cherry_hooper, limiter (four Cherry-Hooper cells), booster, dcloop (with the booster), cml_driver, test_inj, test_cmp |
 | layout/ | Magic scripts that draw the TIA pair, the buffer, the limiter, the DC loop and the driver from the kit's generators, and their shared drawing helpers |
 | spice/ | the receiver core and macro, the sequencer's d_cosim wrapper |
 | rtl/ | the test sequencer |
