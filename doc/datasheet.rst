@@ -203,6 +203,7 @@ Curves
 .. image:: img/limiter_response.png
 .. image:: img/input_noise.png
 .. image:: img/dc_loop_cutoff.png
+.. image:: img/acquisition.png
 .. image:: img/prodtest.png
 
 Layout

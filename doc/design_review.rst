@@ -451,3 +451,36 @@ lock hold              24.4    18.3 to 31.0    us
 The thresholds follow the sense resistors (19.3 mV at slow_low_rc, 35.2 mV at
 fast_high_rc), 3 to 6 duty points of the limited swing, and stay above the
 integrator's offset (at most 7.3 mV in 30 samples on the drawn DC loop).
+
+On the extracted core, a power-up in the dark with C_I discharged reaches
+the dark operating point (ctl within 0.5 mV for good) in 29 to 45 us at the
+four corners, the worst at slow (``dark_power_up``), with no ripple left on
+ctl in the last 50 us of the 150 us run. The up side boosts once, overshoots
+by about 6 mV, and the down side pulls it back once. The booster's two output
+stacks, copied at their drawn sizes and junction areas and gated as the off
+state gates them, leak 1.7 to 3.1 pA into C_I at the corners
+(``booster_off_current``, against 50 pA). Recovery from C_I at the supply
+rail takes 0.59 ms at slow_cold, where it took 6.5 ms with the integrator
+alone. The offset rows hold with the booster in the netlist: 8.2 mV at the
+output over 30 samples at tt (``output_offset``, 15 mV) and 1.9 mV without
+mismatch (``output_offset_systematic``, 3 mV).
+
+On the model, with each corner's booster figures from the extracted DC loop,
+the live-traffic limits hold for good from 21 to 34 us after a power-up with
+C_I discharged and 1 mApp at the input, and 5.6 to 13.9 us after a step from
+the settled dark state to 20 uApp or to 1 mApp (``acquisition_model``, worst
+33.9 us at slow). A production test started 100 us after a power-up with C_I
+discharged passes at all four corners (``model_test_after_power_up``).
+
+The lock has a window in which a new input is left to the integrator. After
+a dark power-up the up boost overshoots and the dark loop rings back beyond a
+threshold, so the lock sees its quiet time only once the loop has settled.
+On the model at tt, light at 1 mApp that arrived 30, 40, 50 or 60 us after
+the power-up was not acquired within 100 us, while light at 20 us or at
+65 us was (9.9 us after the light). A lock that clears on its own after about
+24 us removed the window: on the model with the schematic's block figures at
+tt, light 20 to 65 us after power-up was acquired 8.9 to 32.5 us later, and
+on transistors (schematic, tt) light at 40 us started a boost 12.5 us later.
+With it, though, the DC loop's operating point stopped converging in the
+offset benches, so the design keeps the quiet lock and the datasheet states
+the window.
