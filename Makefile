@@ -134,12 +134,12 @@ build/stimuli/settling.sp: scripts/prbs.py
 	python3 scripts/prbs.py --ipp-ua 20 --periods 60 --start-offset-ua 3 --output $@
 
 # ACQUISITION ON TRANSISTORS
-# Power-up with C_I discharged, then 1 mApp from 2 us to 52 us: about an
-# hour of one core, outside CI, recorded in the design review notes.
+# Power-up with C_I discharged, then 1 mApp from 2 us to 52 us: one to two
+# hours of one core, outside CI, recorded in the design review notes.
 # ACQUISITION_VIEW = --schematic runs the schematic netlists.
 acquisition: build build/stimuli/acquisition.sp
 	signoff sim signoff/carlimo.toml acquisition --corner tt $(ACQUISITION_VIEW) --out build/signoff/acquisition
-	python3 scripts/acquisition.py --waveform build/signoff/acquisition/spec/acquisition/tt/acquisition.txt --delay-us 2 | tee build/acquisition.log
+	python3 scripts/acquisition.py --waveform build/signoff/acquisition/spec/acquisition/tt/acquisition.txt --delay-us 2 --periods 492 | tee build/acquisition.log
 
 build/stimuli/acquisition.sp: scripts/prbs.py
 	python3 scripts/prbs.py --ipp-ua 1000 --periods 492 --delay-us 2 --output $@

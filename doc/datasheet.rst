@@ -96,8 +96,8 @@ never on the loop's own settling. HOLD gates it off, and its output devices
 leak at most a few picoamperes into C_I while it is off.
 
 After a power-up in the dark with C_I discharged, the loop reaches its dark
-operating point within 30 to 45 us on the extracted core at the four corners
-(``dark_power_up``). On the model with each corner's booster figures, the
+operating point within 29 to 52 us on the extracted core at the four corners
+and three crossings (``dark_power_up``). On the model with each corner's booster figures, the
 live-traffic limits hold from 21 to 34 us after a power-up with 1 mApp at
 the input, and 6 to 14 us after a step from dark to 20 uApp or to 1 mApp
 (``acquisition_model``). The booster stops at its threshold, so the last few

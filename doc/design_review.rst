@@ -295,36 +295,33 @@ changed, and was never carried to the end. The difference between the two
 has not been traced further.
 
 ``make model-acquisition`` starts from power-up with C_I discharged (ctl at
-0 V) and no light, and sends 1 mApp traffic from 20 us on.
+0 V) and no light, and sends 1 mApp traffic from 20 us on. The figures below
+are the record as first run, without the booster, and then with it (the
+model of this design, run before the lock's quiet time became a fixed
+constant; neither record re-arms the booster, so the lock does not enter
+them).
 
-- Until the sink reaches the zero level's current (111 uA), the input never
-  falls below the slicing level and OUTP stays high. ctl slews at 0.19 mV/us
-  (the integrator's 5.1 nA into 26.7 pF), and the net sink current turns
-  positive, past the pedestal, near 3.5 ms.
-- The output starts toggling at 4.13 ms, and the eye is within 5 % of its
-  final 293 mV from 4.17 ms on.
-- The duty cycle then starts about 17 points high and comes within 1 point of the
-  pattern's at 10.44 ms, with ctl at 1.136 V and the sink at 542 uA of the
-  615 uA average.
-- From an error of 5 points on, it decays with a time constant of 3.3 ms
-  toward -0.15 points. At 20.3 ms it reads -0.17 points, with the sink at
-  623 uA and ctl at 1.220 V.
-- The time constant is 34 times the one at 20 uApp. The edges at 1 mApp are
-  50 times as steep, so each microampere of sink error moves the duty cycle
-  that much less.
-- Run time: about 1.5 hours of one core for 20.3 ms of traffic.
+- Without the booster, until the sink reached the zero level's current
+  (111 uA), the input never fell below the slicing level and OUTP stayed
+  high. ctl slewed at 0.19 mV/us, the output started toggling at 4.13 ms, and
+  the eye was within 5 % of its final 293 mV from 4.17 ms on. The duty cycle
+  came within 1 point of the pattern's at 10.44 ms, and then decayed with a
+  time constant of 3.3 ms. Run time: about 1.5 hours of one core.
+- With the booster, the eye is within 5 % of its final value 4.06 us after
+  the light arrives. The duty cycle comes within 1 point of the pattern's at
+  4.03 ms and then decays with a time constant of 3.53 ms, because the
+  booster stops at its threshold, about 4 duty points, and the integrator
+  does the rest. At 20.3 ms the sink draws 631 uA with ctl at 1.232 V. Run
+  time: about an hour of one core.
 
-The same start-up bears on the production test. With ctl at 0 V the
-pedestal's 40 uA flows into IN, and a test started then reads the -5 uA step
-high and fails (the sequencer bench on the model, 14 failures in Verilator).
-The tester must wait for the loop to reach its dark level after power-up,
-about 3.5 ms at tt on the model, before it raises TMODE. The production-test
-benches start from the dark operating point.
+``make model-settling`` with the booster: the booster never fires, and the
+duty-cycle error goes from -3.01 to -0.375 points with a time constant of
+92 us, within 0.1 point of its final value from 307 us on.
 
-Neither record is a row of the specification. A link partner that needs lock
-within a millisecond of power-up would need a faster start-up of the loop
-(a larger integrator current while the output does not toggle), which this
-design does not have.
+The tester's wait after power-up was 3.5 ms without the booster. With it, a
+production test started 100 us after a power-up with C_I discharged passes on
+the model at every corner (``model_test_after_power_up``), and the datasheet
+gives 100 us as the wait.
 
 Review of the whole-macro plan
 ------------------------------
@@ -471,6 +468,16 @@ C_I discharged and 1 mApp at the input, and 5.6 to 13.9 us after a step from
 the settled dark state to 20 uApp or to 1 mApp (``acquisition_model``, worst
 33.9 us at slow). A production test started 100 us after a power-up with C_I
 discharged passes at all four corners (``model_test_after_power_up``).
+
+One transistor run of traffic acquisition (``make acquisition``, extracted
+core at tt, the DC loop as committed in 5feea58, about 100 minutes of one core
+beside other runs) powers up with C_I discharged and sends 1 mApp from 2 us
+on. ctl climbs at 38 mV/us from 4 us, the output starts toggling about 24 us
+after power-up, and the eye is 296 mV from 26 us on. The live-traffic limits
+hold for good from 29.6 us after power-up, against 27.4 us on the model at
+tt. The jitter then sits at 105 to 107 ps: the booster has stopped at its
+threshold, and the last duty points are the integrator's, which the 50 us
+run does not reach.
 
 The lock has a window in which a new input is left to the integrator. After
 a dark power-up the up boost overshoots and the dark loop rings back beyond a

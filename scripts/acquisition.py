@@ -23,6 +23,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Eye and jitter of every PRBS7 period of a long traffic run.")
     parser.add_argument("--waveform", required=True, help="wrdata file of v(outp) v(outn) v(ctl), one time column")
     parser.add_argument("--delay-us", type=float, required=True, help="dark time before the stimulus, in us")
+    parser.add_argument("--periods", type=int, required=True, help="pattern periods in the stimulus")
     args = parser.parse_args(argv)
 
     try:
@@ -32,7 +33,7 @@ def main(argv=None):
         return 1
 
     delay = args.delay_us * 1e-6
-    periods = int((time[-1] - delay - eye.WINDOW_END) // PERIOD) + 1
+    periods = min(int((time[-1] - delay - eye.WINDOW_END) // PERIOD) + 1, args.periods)
     if periods < 1:
         print("acquisition.py: error: the run holds no whole period", file=sys.stderr)
         return 1

@@ -9,9 +9,9 @@ case ${1:-} in
         options=(+ipp=20e-6 +start_offset=3e-6 +periods=20000)
         dark_periods=0 ;;
     acquisition)
-        # C_I discharged and no light for 20 us, then 1 mApp to 2 ms
+        # C_I discharged and no light for 20 us, then 1 mApp to 20.3 ms
         dark_periods=197
-        options=(+ipp=1e-3 +at_control=1 +start_control=0 +dark_periods=$dark_periods +periods=19488) ;;
+        options=(+ipp=1e-3 +at_control=1 +start_control=0 +dark_periods=$dark_periods +periods=199803) ;;
     *)
         echo "usage: $0 settling|acquisition" >&2
         exit 2 ;;

@@ -57,6 +57,16 @@ The TIA pair (main and dummy TIA in one cell), the buffer, the limiter, the DC l
 | eye at 20 uApp, ss, low R and C, 85 C | at least 200 mV | 250 mV, slow_low_rc | 254 mV, slow_low_rc |
 | eye at 1 mApp, ff, 85 C, 1.71 V | at least 200 mV | 255 mV, fast_hot_low | 260 mV, fast_hot_low |
 
+The acquisition booster's rows are the project's own. Their extracted figures come from the CI run of commit dead166 and their schematic figures from `signoff sim --schematic` runs of the same circuit; the rows above were not run again on the schematic with the booster in.
+
+| figure | limit | schematic | extracted |
+|---|---|---|---|
+| dark power-up with C_I discharged, time for ctl to settle within 0.5 mV | at most 100 us | 39.2 us, slow (46.7 us at fast_hot_low) | 44.8 us, slow (29 to 45 us at the corners; 51.7 us at fast_hot_low, 34 to 52 us at the crossings) |
+| booster's leakage into C_I while off | at most 50 pA | 4.3 pA, fast_hot_low | 3.1 pA, slow; 4.3 pA at fast_hot_low |
+| model: live-traffic limits after power-up at 1 mApp and after steps from dark | at most 100 us | - | 33.9 us, slow (21.1 to 33.9 us) |
+| model: production test started 100 us after power-up | passes | - | passes at every corner |
+| traffic acquisition on transistors at tt (record, `make acquisition`) | - | - | 29.6 us after power-up |
+
 The operating-point bench reads the limiter's inner nets by their extracted names and runs on the extracted core only. The drawn blocks gain a little over their schematics because the kit's models treat a multi-finger schematic device and the drawn fingers differently, and lose bandwidth to wiring capacitance, the limiter a quarter of it. The jitter at 1 mApp grows most, from 19.7 to 34.0 ps at slow_cold: the buffer's square law makes the full-input signal lopsided, and the drawn limiter's coupling between the two sides of each differential node slows its edges (design failures document). The DC loop's gain above 30 MHz rises from coupling between the ripple filter's outputs and the bias nets that the layout keeps small but not nil. At fast_high_rc the DC loop keeps 50.0 degrees of margin; 55 degrees would need C_I near 33 pF (design review document).
 
 | drawn block | area | block rows (project's own), worst schematic and extracted |
@@ -87,8 +97,9 @@ The real-number model (`model/`) takes its parameters from block simulations at 
 | driver's output tail drawn at half its size, schematic alike | carlimo | model_eye, 140 to 161 mV |
 | verdict read a cycle early in the sequencer | carlimo | sequencer_bench, 20 failures |
 | one finger of each limiter pair drawn onto the other drain | limiter | LVS |
+| booster's sense inputs swapped, schematic and layout alike | carlimo | dark_power_up, 150 us at slow_cold, 3 of 4 corners outside (68 us at the fourth) |
 
-The CI run of commit 68fc554 on a clean clone with an empty HOME took 1188 s (19.8 min) on 8 cores with nothing else running on the machine: 40 s of build, about 60 s of script tests, 735 s in the carlimo configuration (635 s of benches and 93 s of planted faults), 240 s in crossings and 10 to 35 s for each drawn block.
+The CI run of commit dead166 on a clean clone with an empty HOME took 1960 s (32.7 min) on 8 cores, over the 30-minute budget, with two other ngspice runs (the end of the transistor acquisition record and a check of the planted fault) sharing the machine for its first two minutes, and every configuration ended in SIGNOFF PASS. The carlimo configuration's benches took 1080 s and its four planted faults 358 s; the new dark power-up runs, the model bench's acquisition runs (about 3 minutes a corner) and the tighter operating points account for most of the growth from 1188 s at 68fc554.
 
 Known limits, which no row of the specification covers:
 
@@ -123,8 +134,8 @@ make test     # what CI runs: build, the script tests, signoff run on each confi
 
 - `make schematic-results` runs every bench on the schematics, and `make results` turns it and the last `make test` into the Results document.
 - `make datasheet` writes the datasheet's electrical table from the last `make test`, and `make plots` draws its curves and the layouts.
-- `make model-params` renews the model's committed typical parameters, and `make model-settling` and `make model-acquisition` run the two long records on the model in Verilator (a few minutes of one core each).
-- `make optable` writes the operating-point tables at the four corners and three crossings, `make settling` runs the duty-cycle settling on transistors (about an hour of one core), and `make acquisition` a power-up with 1 mApp traffic on transistors at tt (about an hour of one core).
+- `make model-params` renews the model's committed typical parameters, and `make model-settling` and `make model-acquisition` run the two long records on the model in Verilator (about 5 minutes and an hour of one core).
+- `make optable` writes the operating-point tables at the four corners and three crossings, `make settling` runs the duty-cycle settling on transistors (about an hour of one core), and `make acquisition` a power-up with 1 mApp traffic on transistors at tt (one to two hours of one core).
 
 ## Tools
 
