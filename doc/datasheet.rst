@@ -95,9 +95,10 @@ thresholds for about 7 us, so it acts once for each change of input and
 never on the loop's own settling. HOLD gates it off, and its output devices
 leak at most a few picoamperes into C_I while it is off.
 
-After a power-up in the dark with C_I discharged, the loop reaches its dark
-operating point within 29 to 52 us on the extracted core at the four corners
-and three crossings (``dark_power_up``). On the model with each corner's booster figures, the
+After a power-up in the dark with C_I discharged and a 1 us supply ramp, the
+loop reaches its dark operating point within 29 to 52 us on the extracted core
+at the four corners and three crossings (``dark_power_up``); a slower ramp can
+take longer. On the model with each corner's booster figures, the
 live-traffic limits hold from 21 to 34 us after a power-up with 1 mApp at
 the input, and 6 to 14 us after a step from dark to 20 uApp or to 1 mApp
 (``acquisition_model``). The booster stops at its threshold, so the last few
@@ -141,7 +142,8 @@ C_I discharged passes (``model_test_after_power_up``).
 The injector is enabled in the hold cycle, a cycle before its first step, so
 the kick on the bias line that its switch-on gives has settled before the
 first step begins. A 5 uA step gives about 0.3 V before limiting, so a dead
-stage or a lost hold reads as two equal values and clears TPASS.
+stage reads as two equal values and clears TPASS. The test does not screen the
+hold: a die whose hold never engages still passes.
 
 Real-number model
 -----------------

@@ -61,7 +61,7 @@ The acquisition booster's rows are the project's own. Their extracted figures co
 
 | figure | limit | schematic | extracted |
 |---|---|---|---|
-| dark power-up with C_I discharged, time for ctl to settle within 0.5 mV | at most 100 us | 39.2 us, slow (46.7 us at fast_hot_low) | 44.8 us, slow (29 to 45 us at the corners; 51.7 us at fast_hot_low, 34 to 52 us at the crossings) |
+| dark power-up with C_I discharged after a 1 us supply ramp (a slower ramp can take longer), time for ctl to settle within 0.5 mV | at most 100 us | 39.2 us, slow (46.7 us at fast_hot_low) | 44.8 us, slow (29 to 45 us at the corners; 51.7 us at fast_hot_low, 34 to 52 us at the crossings) |
 | booster's leakage into C_I while off | at most 50 pA | 4.3 pA, fast_hot_low | 3.1 pA, slow; 4.3 pA at fast_hot_low |
 | model: live-traffic limits after power-up at 1 mApp and after steps from dark | at most 100 us | - | 33.9 us, slow (21.1 to 33.9 us) |
 | model: production test started 100 us after power-up | passes | - | passes at every corner |
